@@ -1,0 +1,71 @@
+* ----------------------------------------------------------------------------
+* lrc_filter.sp : third-order elliptic active-RC leapfrog ladder
+* ----------------------------------------------------------------------------
+*
+* A source on an integrator's sump side reaches its outp non-inverted, so a
+* straight pair (p to sump, n to sumn) adds and a crossed pair subtracts.
+* Node 2 (int2) is scaled by 1/1.47: its input resistors are 1.47 times and
+* its output resistors 1/1.47 times the unscaled ladder values. Every ladder
+* resistor is res_high_po 1.41 um wide, which keeps its mismatch near 0.2 %
+* and its distributed poly capacitance under 10 fF, so the ladder adds no
+* excess phase at the corner. lrc_bank.sp is included again for the coupling
+* banks, because an extracted integrator need not bring it along.
+
+.include lrc_bank.sp
+
+.subckt lrc_filter inp inn outp outn vcm b3 b2 b1 b0 ib1 ib2 ib3 vdd vss
+
+* ----------------------------------------------------------------------------
+* Integrators
+* ----------------------------------------------------------------------------
+xint1  s1p s1n o1p  o1n  b3 b2 b1 b0 vcm ib1 vdd vss lrc_integrator
+xint2  s2p s2n o2p  o2n  b3 b2 b1 b0 vcm ib2 vdd vss lrc_integrator
+xint3  s3p s3n outp outn b3 b2 b1 b0 vcm ib3 vdd vss lrc_integrator
+
+* ----------------------------------------------------------------------------
+* Into int1
+* ----------------------------------------------------------------------------
+xrinp  inp  s1p  vss sky130_fd_pr__res_high_po w=1.41 l=30.10   $ R_in 7.21 kOhm, R1/2 for 0 dB
+xrinn  inn  s1n  vss sky130_fd_pr__res_high_po w=1.41 l=30.10
+xr11p  o1p  s1n  vss sky130_fd_pr__res_high_po w=1.41 l=61.40   $ R1 14.42 kOhm, source termination
+xr11n  o1n  s1p  vss sky130_fd_pr__res_high_po w=1.41 l=61.40
+xr21p  o2p  s1n  vss sky130_fd_pr__res_high_po w=1.41 l=41.39   $ R1/1.47, 9.81 kOhm
+xr21n  o2n  s1p  vss sky130_fd_pr__res_high_po w=1.41 l=41.39
+xc31p  s1p  outp b3 b2 b1 b0 vcm vdd vss lrc_bankc              $ C_c from int3
+xc31n  s1n  outn b3 b2 b1 b0 vcm vdd vss lrc_bankc
+
+* ----------------------------------------------------------------------------
+* Into int2
+* ----------------------------------------------------------------------------
+xr12p  o1p  s2p  vss sky130_fd_pr__res_high_po w=1.41 l=51.00   $ 1.47 R2, 12.02 kOhm
+xr12n  o1n  s2n  vss sky130_fd_pr__res_high_po w=1.41 l=51.00
+xr32p  outp s2n  vss sky130_fd_pr__res_high_po w=1.41 l=51.00
+xr32n  outn s2p  vss sky130_fd_pr__res_high_po w=1.41 l=51.00
+
+* ----------------------------------------------------------------------------
+* Into int3
+* ----------------------------------------------------------------------------
+xr23p  o2p  s3p  vss sky130_fd_pr__res_high_po w=1.41 l=41.39   $ R1/1.47
+xr23n  o2n  s3n  vss sky130_fd_pr__res_high_po w=1.41 l=41.39
+xr33p  outp s3n  vss sky130_fd_pr__res_high_po w=1.41 l=61.40   $ R1, load termination
+xr33n  outn s3p  vss sky130_fd_pr__res_high_po w=1.41 l=61.40
+xc13p  s3p  o1p  b3 b2 b1 b0 vcm vdd vss lrc_bankc              $ C_c from int1
+xc13n  s3n  o1n  b3 b2 b1 b0 vcm vdd vss lrc_bankc
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+cw1p   s1p  vss 10f    $ summing nodes, four branches each
+cw1n   s1n  vss 10f
+cw2p   s2p  vss 10f
+cw2n   s2n  vss 10f
+cw3p   s3p  vss 10f
+cw3n   s3n  vss 10f
+cwo1p  o1p  vss 30f    $ outputs, runs to three stages
+cwo1n  o1n  vss 30f
+cwo2p  o2p  vss 30f
+cwo2n  o2n  vss 30f
+cwo3p  outp vss 30f
+cwo3n  outn vss 30f
+
+.ends lrc_filter

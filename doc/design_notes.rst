@@ -1,0 +1,104 @@
+.. ----------------------------------------------------------------------------
+.. design_notes.rst : design failures met on limner-rc, cause and fix
+.. ----------------------------------------------------------------------------
+
+=======================
+limner-rc design notes
+=======================
+
+1. Design failures
+==================
+
+Each failure met while the first transistor cut was brought up is kept below with its cause and
+its fix. Figures name the run that made them. Every figure here comes from the schematic.
+
+1.1 Op-amp and common-mode feedback
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Outputs latched at 0.25 V with 25 % of the first-stage load under CMFB control.
+     - The summing nodes pulled the pair's common mode down, its tail went into triode, and the
+       CMFB had no authority left.
+     - The first-stage loads are driven entirely by the CMFB.
+   * - Loaded A0 of 52 dB.
+     - The lvt pair's intrinsic gain is about 80, and the 3.6 kOhm load limits the second stage.
+       A longer pair lost gm.
+     - NMOS cascode on the pair, its gate biased from the tail through a replica diode.
+   * - Miller compensation alone reached 143 MHz at tt, and a smaller Cc cost margin.
+     - The output stage's gm was too low for the load.
+     - Output sinks driven through 0.2 pF and 200 kOhm as well, about twice the output gm at the
+       same current.
+   * - The sink mirror ratio drifted over corners.
+     - The sinks were not built like their diode.
+     - Sinks are made of 1 um fingers identical to the diode.
+   * - The CMFB settled 42 mV low.
+     - The cascode bias stack took 5 uA of the tail.
+     - Tail raised to 25 units.
+   * - 23 deg of margin on INT2 at ss_cold.
+     - A 1.9 kOhm nulling resistor, placed on INT3's output pole, held INT2's lightly loaded loop
+       near 0 dB from 200 to 500 MHz.
+     - 1.3 kOhm with a 0.81 pF Miller capacitor.
+   * - The pair's cascode in triode at ss_cold.
+     - Only 0.10 V was left across it with 0.2 V across the pair.
+     - Bias stack resistor 40 kOhm reduced to 30 kOhm.
+
+1.2 Bank and ladder
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The kit nfet failed with an undefined swx_nrds in a parametrised switch.
+     - ngspice has no round() in subcircuit parameters.
+     - floor(x + 0.5).
+   * - "Mismatch of formal and actual parameters" once lrc_bank.sp was included twice.
+     - ngspice ignores a redefined subcircuit, but garbles one that holds .param lines.
+     - No .param lines in any bank subcircuit. Sizes are written on each device.
+   * - A control-mode meas on vdb(outp,outn) found no vector.
+     - meas in .control reads vectors only.
+     - Gains are built with let first and measured from there.
+   * - 0.189 ns R_on x C_bit at ss_cold, 6 % inside the 0.2 ns budget.
+     - 16 um of switch per unit.
+     - 20 um per unit, 0.154 ns at ss_cold (bank bench).
+   * - Transistor targets at ss_hot 1.43, ss_cold 2.34 and ff_cold 14.40 with a 3.475 pF fixed
+       part, too close to the 14.5 limit.
+     - The 0.963 resistor scaling over-corrects, and the real slowdown is about 2.8 %.
+     - Fixed part of 15 whole units (3.564 pF), which also removed the trim capacitor.
+   * - vcm sat 61 mV high, and the filter transient took 7810 steps for 300 ns of a quiet
+       circuit.
+     - The kit's pw2dn parasitic diode model, placed for the switches' isolated p-well, gives
+       tens of uA of erratic current at any bias.
+     - The reverse-biased well junction is kept as its estimated capacitance. The same transient
+       then takes 74 steps.
+
+1.3 Whole circuit and benches
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The calibration transient started with rst_n high and every flop undefined.
+     - ngspice solves a transient's operating point from the DC values of its sources, not from
+       their values at time 0.
+     - rst_n and cal_en carry DC 0. The AC run sets cal_en high by alter and keeps rst_n low, so
+       its operating point has no undefined flop either.
+   * - The AC run after the calibration found no output vector.
+     - A save list in .control applies to every later analysis.
+     - The outputs are in the save list of the transient.
+   * - The kit-cell logic alone took 38 s for 0.6 us of transient.
+     - About 1100 BSIM4 devices switch at every clock edge, with about 40 time points a cycle.
+     - KLU as solver and 1 ns clock edges, 18 s for the same run.

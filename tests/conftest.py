@@ -1,0 +1,8 @@
+# ----------------------------------------------------------------------------
+# conftest.py : import path of the project's scripts
+# ----------------------------------------------------------------------------
+
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))

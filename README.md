@@ -1,0 +1,75 @@
+# limner-rc
+
+limner-rc is a self-calibrating channel-select filter for the I or Q baseband of a direct-conversion
+mobile-TV receiver, on SKY130. It is a third-order elliptic active-RC low-pass filter with a 4.0 MHz
+-3 dB corner, 0.5 dB design ripple and its stop-band edge at twice the passband edge. The corner is
+set at every power-up by a master-slave calibration: a replica RC is charged for one period of the
+20 MHz clock, a StrongARM comparator judges it against a ratiometric threshold, and a 4-bit
+successive-approximation search picks the code of the MIM capacitor banks. The same code then
+switches the banks of all three integrators and both coupling capacitors.
+
+## 1. Block diagram
+
+The signal path is on top and the calibration loop underneath.
+
+```
+             +------------------------- lrc_filter -------------------------+
+ inp/inn --->| R_in -> [INT1] --R--> [INT2] --R--> [INT3] ------------------|---> outp/outn
+             |            ^  \_______ C_c banks _______/   |                 |
+             |            +------- R ladder -------------+                   |
+             +-------^-------------------^---------------------------^-------+
+                     | code3..0          | ib1 ib2 ib3               | vcm
+   +-----------------+-------------------+---------------------------+-------+
+   | lrc_bias: constant-gm bias with start-up and enable (en)                |
+   | lrc_replica: V/I loop (Vref / R_rep) -> cascoded mirror -> replica bank |
+   |   vcap, vth -> lrc_comparator (StrongARM and SR latch) -> cmp           |
+   | lrc_cal (kit cells): en hold, SAR search, override mux, cal_done        |
+   +----- clk  rst_n  en  cal_en  code_ovr  code_in3..0  cal_done  code3..0 -+
+```
+
+## 2. Results
+
+The table below gives the figures of the runs named beside them. Every figure comes from the
+schematic, with the search logic as kit cells at transistor level. No block is drawn yet, so no
+figure comes from an extracted layout, and the Verilog-A model is not built yet.
+
+| Row | Limit | tt | Run |
+|-----|-------|----|-----|
+| Calibrated -3 dB corner | 3.8 to 4.2 MHz | 4.04 MHz (code 6) | `signoff sim signoff/limner-rc.toml cal --corner tt --samples 0` |
+| Passband ripple, DC to 3.2 MHz | 1 dB or less | 0.56 dB | same run |
+| Attenuation at 8 MHz | 28 dB or more | 49.6 dB | same run |
+| Calibration done, cycles from enable | 64 or less | 48 | same run |
+| Input-referred IM3 at 1 MHz | 55 dB or more | 100.0 dB | `signoff sim signoff/limner-rc.toml im3 --corner tt --samples 0` |
+
+The corners, the mismatch samples and every other row are judged by `make test`, whose last lines
+print the open items of `signoff/pending`.
+
+## 3. Use
+
+The project needs the tools of its machine image on the path: `signoff` (the sign-off command),
+ngspice, Yosys with read_slang, and the sky130A kit under `$PDK_ROOT`. Python 3 needs numpy and
+pytest. Two commands cover normal use:
+
+| Command | What it does |
+|---------|--------------|
+| `make typ` | synthesises the search logic to kit cells, then runs the calibration and the two-tone benches at typical and prints the code, the corner, the ripple and the IM3 |
+| `make test` | builds everything from source, runs the measurement tests, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+
+`make corners` runs the calibration and two-tone benches at the five corners, and `make mc` runs 40
+fixed-seed mismatch samples of the calibration at ss_cold. `make core`, `make model`, `make logic`
+and `make datasheet` belong to parts that are not built yet, and say so.
+
+Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
+item is on the pending list, which is the state of this first cut.
+
+## 4. Files
+
+| Folder | Contents |
+|--------|----------|
+| `cells/` | one hand-written SPICE subcircuit a block, `lrc_top.sp` at the top |
+| `rtl/` | `lrc_cal.sv`, the search logic, and its Yosys script |
+| `benches/` | ngspice decks of every row, and `top_fixture.sp`, the receiver around lrc_top |
+| `scripts/` | the netlist writer for the synthesised logic and the IM3 measurement |
+| `tests/` | pytest tests of the scripts, with their inputs in `tests/cases/` |
+| `signoff/` | the locked limits, the configuration with the project's own rows, and the pending list |
+| `doc/` | the design review and the design notes |
