@@ -33,7 +33,8 @@ limner-rc calibration transient, then AC at the found code
 
 .control
 save cal_done code3 code2 code1 code0 outp outn vdd#branch
-tran 0.1n $&t_stop 0 10n
+* The step is held to 2 ns. With 10 ns the kit-cell flops lost counts.
+tran 0.1n $&t_stop 0 2n
 
 * ----------------------------------------------------------------------------
 * Calibration

@@ -32,7 +32,8 @@ limner-rc supply current with the calibration idle
 
 .control
 save cal_done vdd#branch
-tran 0.1n $&t_stop 0 10n
+* The step is held to 2 ns. With 10 ns the kit-cell flops lost counts.
+tran 0.1n $&t_stop 0 2n
 
 let nomeas = -1e30
 let tdone  = nomeas

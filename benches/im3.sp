@@ -32,7 +32,8 @@ limner-rc two-tone intermodulation after calibration
 
 .control
 save cal_done code3 code2 code1 code0
-tran 0.1n $&t_stop 0 10n
+* The step is held to 2 ns. With 10 ns the kit-cell flops lost counts.
+tran 0.1n $&t_stop 0 2n
 
 * ----------------------------------------------------------------------------
 * Calibration

@@ -6,10 +6,16 @@ lrc_filter testbench: input-referred noise, 10 kHz to 4 MHz
 * The input source floats between the two 1 kOhm legs with its n side on the
 * common-mode level. The circuit is symmetric, so the differential output sees
 * exactly the differential input and the common-mode half cancels.
+*
+* The bank code is the one whose corner lies nearest 4.0 MHz in capacitance,
+* found by an AC run at every code, which stands in for the calibration at
+* each process corner. The bias currents come from ideal sources, so the bias
+* block's own noise is left out of this estimate.
 
-.param code = 6
+.param code = 0
 
 .options sparse
+.csparam vdd_level = {vdd}
 
 .include ../cells/lrc_filter.sp
 
@@ -45,11 +51,55 @@ clp    outp  vcm   1p
 cln    outn  vcm   1p
 
 .control
+
+* bank code nearest 4.0 MHz
+let best_code = -1
+let best_err  = 1e30
+let code = 0
+while code < 16
+  let v3 = vdd_level * floor(code/8)
+  let v2 = vdd_level * (floor(code/4) - 2*floor(code/8))
+  let v1 = vdd_level * (floor(code/2) - 2*floor(code/4))
+  let v0 = vdd_level * (code - 2*floor(code/2))
+  alter vb3 dc = $&v3
+  alter vb2 dc = $&v2
+  alter vb1 dc = $&v1
+  alter vb0 dc = $&v0
+  ac dec 100 1meg 10meg
+  let gout = db(v(outp) - v(outn))
+  let g1 = gout[0]
+  let f3 = -1
+  let target = g1 - 3
+  meas ac f3 when gout=$&target fall=1
+  if f3 > 0
+    let err = abs(4e6/f3 - 1)
+    if err < const.best_err
+      let const.best_err  = err
+      let const.best_code = code
+    end
+  end
+  destroy
+  setplot const
+  let code = code + 1
+end
+if best_code < 0
+  echo "error: no code gave a corner"
+  quit 1
+end
+let v3 = vdd_level * floor(best_code/8)
+let v2 = vdd_level * (floor(best_code/4) - 2*floor(best_code/8))
+let v1 = vdd_level * (floor(best_code/2) - 2*floor(best_code/4))
+let v0 = vdd_level * (best_code - 2*floor(best_code/2))
+alter vb3 dc = $&v3
+alter vb2 dc = $&v2
+alter vb1 dc = $&v1
+alter vb0 dc = $&v0
+set code_found = $&best_code
+
 set sqrnoise
 noise v(outp,outn) vin dec 50 10k 4meg 1
 setplot noise2
 
-* R_in must add about 4kTR over the band; zero means the poly resistors are noiseless
 let rin   = inoise_total_r.xdut.xrinp.rbody
 let total = inoise_total
 if (total <= 0) | (rin < 1e-11)
@@ -59,6 +109,7 @@ end
 
 let vn_uvrms     = sqrt(total)*1e6
 let vn_rin_uvrms = sqrt(rin)*1e6
-print vn_uvrms vn_rin_uvrms
+let noise_code = $code_found
+print vn_uvrms vn_rin_uvrms noise_code
 .endc
 .end

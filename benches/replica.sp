@@ -257,6 +257,22 @@ let cfil14_pf = (cf - 0.5*cu + 14*cu)*vt14/tran1.x_vth14/1p
 let tau_eq_ns = r1*cfil6_pf*1p/1n
 let tau_eq1_ns = r1*cfil1_pf*1p/1n
 let tau_eq14_ns = r1*cfil14_pf*1p/1n
+* the trial that ends nearest Vth is the one that decides at this corner
+let e1 = abs(vt1/tran1.x_vth1 - 1)
+let e6 = abs(vt6/vth6 - 1)
+let e14 = abs(vt14/tran1.x_vth14 - 1)
+let tau_near_ns = tau_eq_ns
+let near_code = 6
+if e1 < e6
+  let tau_near_ns = tau_eq1_ns
+  let near_code = 1
+end
+if e14 < e6
+  if e14 < e1
+    let tau_near_ns = tau_eq14_ns
+    let near_code = 14
+  end
+end
 let out_code6 = tran1.x_out6 gt $vsup/2
 let out_code14 = tran1.x_out14 gt $vsup/2
 
@@ -285,6 +301,8 @@ echo "cfil_eq14_pf = $&cfil14_pf"
 echo "tau_eq_ns = $&tau_eq_ns"
 echo "tau_eq1_ns = $&tau_eq1_ns"
 echo "tau_eq14_ns = $&tau_eq14_ns"
+echo "tau_near_ns = $&tau_near_ns"
+echo "near_code = $&near_code"
 echo "out_code6 = $&out_code6"
 echo "out_code14 = $&out_code14"
 .endc

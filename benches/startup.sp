@@ -35,7 +35,8 @@ limner-rc power-up from a supply ramp with calibration
 
 .control
 save cal_done code3 code2 code1 code0 @m.xdut.xbias.xo1.msky130_fd_pr__pfet_01v8_lvt[id]
-tran 0.1n $&t_stop 0 10n
+* The step is held to 2 ns. With 10 ns the kit-cell flops lost counts.
+tran 0.1n $&t_stop 0 2n
 
 let nomeas = -1e30
 let half   = vsup/2

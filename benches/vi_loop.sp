@@ -9,7 +9,7 @@ lrc_replica V/I loop phase margin and lrc_bias start-up
 * vcap low, as in the first cycle of a trial, since out of reset the mirror
 * would run vcap to the rail. Three more
 * bias cells show start-up: en stepped at 1 us, the supply ramped over 10 us
-* with en following it, and en held low.
+* with en following it, and en held low. A whole replica is also held idle.
 
 .param ten   = 1u
 .param tramp = 10u
@@ -47,6 +47,14 @@ Xload  out    0      0      vdd    vdd    y      sky130_fd_sc_hd__inv_1
 * Tian probe
 Vinj   vr     vs     DC 0 AC 0
 Iinj   0      vr     DC 0 AC 0
+
+* a whole replica held idle, which must draw nothing in the DC solution
+Vddi   vddi   0      {vdd}
+Xidle  0      vddi   0      0      0      0      icap   ith    ibvi_i vddi   0  lrc_replica
+Xbi    en     i1     i2     i3     ibvi_i vdd    0      lrc_bias
+Xi1    i1     i1     0      0      sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xi2    i2     i2     0      0      sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xi3    i3     i3     0      0      sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ----------------------------------------------------------------------------
 * Bias start-up, each cell loaded by diodes as the op-amps and the replica
@@ -94,11 +102,13 @@ let x_ioff = i(vmo)
 let x_iddo = i(vddo)
 let x_vr = v(vr)
 let x_vref = v(xvi.vref)
+let x_iddi = i(vddi)
 setplot const
 let bias_dc_ua = op1.x_bias/1u
 let bias_off_na = op1.x_ioff/1n
 let bias_idd_off_na = -op1.x_iddo/1n
 let loop_err_pct = 100*(op1.x_vr/op1.x_vref - 1)
+let rep_idle_na = -op1.x_iddi/1n
 
 alter vinj acmag = 1
 alter iinj acmag = 0
@@ -135,7 +145,6 @@ meas tran x_tp when erp=0.05 cross=last
 let settle_en_us = (x_ts - 1u)/1u
 let settle_en_1pct_us = (x_ts1 - 1u)/1u
 let ramp_in_band_us = x_tp/1u
-let settle_ramp_us = (x_tp - 10u)/1u
 
 echo "pm_deg = $&pm_deg"
 echo "ugf_mhz = $&ugf_mhz"
@@ -144,10 +153,10 @@ echo "loop_err_pct = $&loop_err_pct"
 echo "bias_dc_ua = $&bias_dc_ua"
 echo "bias_off_na = $&bias_off_na"
 echo "bias_idd_off_na = $&bias_idd_off_na"
+echo "rep_idle_na = $&rep_idle_na"
 echo "settle_en_us = $&settle_en_us"
 echo "settle_en_1pct_us = $&settle_en_1pct_us"
 echo "ramp_in_band_us = $&ramp_in_band_us"
-echo "settle_ramp_us = $&settle_ramp_us"
 .endc
 
 .end

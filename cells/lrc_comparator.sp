@@ -18,14 +18,14 @@ XM2  xn   inn  tail vss sky130_fd_pr__nfet_01v8 w=32   l=0.5  ad=9.28   as=9.28 
 * kickback compensation
 * Each input also drives an nfet whose source and drain swing with the clock.
 * XK1 and XK2 release their channel charge as the pair's channel forms, so the
-* inputs are not kicked while the pair integrates. XK4 follows about 0.6 ns
+* inputs are not kicked while the pair integrates. XK3 follows about 0.6 ns
 * later and cancels the charge the pair takes in triode after the decision,
 * so vth has nothing to recover through its divider while clk is high. inp is
 * vcap, which is reset before the next decision, so it needs no such device
 * and is spared its load.
 XK1  ck   inp  ck   vss sky130_fd_pr__nfet_01v8 w=12   l=0.5  ad=3.48   as=3.48   pd=24.58 ps=24.58  $ sized for zero kick at the decision
 XK2  ck   inn  ck   vss sky130_fd_pr__nfet_01v8 w=12   l=0.5  ad=3.48   as=3.48   pd=24.58 ps=24.58
-XK4  ckd  inn  ckd  vss sky130_fd_pr__nfet_01v8 w=12   l=0.5  ad=3.48   as=3.48   pd=24.58 ps=24.58  $ sized for zero net kick after it
+XK3  ckd  inn  ckd  vss sky130_fd_pr__nfet_01v8 w=12   l=0.5  ad=3.48   as=3.48   pd=24.58 ps=24.58  $ sized for zero net kick after it
 
 * compensation delay, slow inverters
 XD1  ckd1 ck   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ long gates for a delay beyond the decision
@@ -34,7 +34,7 @@ XD3  ckd2 ckd1 vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.121
 XD4  ckd2 ckd1 vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 XD5  ckd3 ckd2 vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XD6  ckd3 ckd2 vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XD7  ckd  ckd3 vss  vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ sharp edge on XK4
+XD7  ckd  ckd3 vss  vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ sharp edge on XK3
 XD8  ckd  ckd3 vdd  vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 
 * regenerative pairs

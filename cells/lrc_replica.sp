@@ -25,17 +25,18 @@ XA2  vg     vref  ta   vss sky130_fd_pr__nfet_01v8_lvt w=20   l=4    ad=5.8    a
 XA3  oa     oa    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ load pole near 50 MHz
 XA4  vg     oa    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58
 XN1  ta     ibvi  vss  vss sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ 10 uA tail
-XCC  vdd    vg    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=60   l=20   ad=0      as=0      pd=0     ps=0      $ dominant pole, inverted mos capacitor
+XCC  vdd    vg    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=60   l=20   ad=17.4   as=17.4   pd=120.6 ps=120.6  $ 10 pF mos capacitor, dominant pole for 60 deg
 
 * slew boost
 * While vr is far below Vref, kd is high, and it is already high when vi_en
-* rises. XK3 adds tail current, so the
-* amplifier pulls the mirror gates down quickly, and XK5 holds the cascode
-* gates low, because the rising mirror drains would otherwise lift them through
-* Cgs and cut the cascodes off. Near Vref, XK2 pulls kd low and both let go.
+* rises. XK3 adds tail current, so the amplifier pulls the mirror gates down
+* quickly, and XK5 holds the cascode gates low, because the rising mirror
+* drains would otherwise lift them through Cgs and cut the cascodes off. Near
+* Vref, XK2 pulls kd low and both let go. The boost acts on a level, never on
+* the vi_en edge, and is off in the DC solution.
 XK1  kd     vi_enb vdd vdd sky130_fd_pr__pfet_01v8     w=0.42 l=10   ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ weak pull-up, under 1 uA
 XK2  kd     vr    vss  vss sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ trips near 0.6 V, outruns XK1 at ss_cold
-XK3  ta     kd    vss  vss sky130_fd_pr__nfet_01v8     w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ boost current
+XK3  ta     kd    vss  vss sky130_fd_pr__nfet_01v8     w=12   l=1    ad=3.48   as=3.48   pd=24.58 ps=24.58  $ about 0.2 mA of boost, mirror gates down in 100 ns
 XK4  kd     vi_en vdd  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ boost armed while idle, at no current
 XK5  vcas   kd    vss  vss sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ outruns the 10 uA bias
 
@@ -45,7 +46,7 @@ XM0  ci     vg    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=30   l=4    ad=8.7    a
 XM1  co     vg    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=30   l=4    ad=8.7    as=8.7    pd=60.58 ps=60.58
 XM2  co     vg    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=30   l=4    ad=8.7    as=8.7    pd=60.58 ps=60.58
 XM3  co     vg    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=30   l=4    ad=8.7    as=8.7    pd=60.58 ps=60.58
-XS4  vg     vi_en vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ mirror off when idle
+XS4  vg     vi_en vdd  vdd sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ mirror off when idle
 
 * cascodes hold both mirror drains equal while vcap ramps
 XC0  vr     vcas  ci   ci  sky130_fd_pr__pfet_01v8_lvt w=20   l=1    ad=5.8    as=5.8    pd=40.58 ps=40.58  $ vdsat near 0.2 V, L = 1 for the output resistance
@@ -56,9 +57,8 @@ XC1  iout   vcas  co   co  sky130_fd_pr__pfet_01v8_lvt w=60   l=1    ad=17.4   a
 * by the mirror's vdsat plus about 0.15 V, and tracks it over corners.
 XN2  vcas   ibvi  vss  vss sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ 10 uA, vcas recovers 50 ns after the boost
 XCB  vcas   vcas  cb   vdd sky130_fd_pr__pfet_01v8_lvt w=2.2  l=4    ad=0.638  as=0.638  pd=4.98  ps=4.98   $ mirror vsd near 0.5 V
-XS7  cb     vi_enb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 ad=1.16   as=1.16   pd=8.58  ps=8.58   $ XCB off when idle, 10 mV at 10 uA
+XS7  cb     vi_enb vdd vdd sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58   $ XCB off when idle, standard Vt against leakage
 XS5  vcas   vi_enb vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ cascodes fully on from the first instant
-XCS  vcas   vss   sky130_fd_pr__cap_mim_m3_1           w=22.2 l=22.2                                         $ 1 pF against the vcap ramp through Cgd
 
 * replica resistor, two copies of the filter's R1 in series
 XR1  vr     rm    vss  sky130_fd_pr__res_high_po       w=1.41 l=61.40
@@ -66,9 +66,11 @@ XR2  rm     vss   vss  sky130_fd_pr__res_high_po       w=1.41 l=61.40
 
 * Vref and Vth divider, on while calibrating
 * Vth/Vref = (Rmid + Rbot)/Rbot is the only ratio the calibration sees, and
-* the lengths of XR5 (Rmid) and XR6 (Rbot) set it. The switch sits at the top,
-* so its resistance moves only the common mode.
-XS6  dt     vi_enb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 ad=1.16   as=1.16   pd=8.58  ps=8.58   $ about 300 Ohm against 45 kOhm
+* the lengths of XR5 (Rmid) and XR6 (Rbot) set it. With Rrep = 2 R1, a 1:3
+* mirror and a 50 ns window an ideal replica needs 1.040 to flip at
+* R1 C = 72.1 ns. 1.052 centres this one at tt. The switch sits at the top, so
+* its resistance moves only the common mode.
+XS6  dt     vi_enb vdd vdd sky130_fd_pr__pfet_01v8     w=8    l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58  $ under 1 kOhm against 45 kOhm, standard Vt against leakage
 XR4  dt     vth   vss  sky130_fd_pr__res_high_po       w=1.41 l=194.1                                        $ Rtop, Vth near vdd/2
 XR5  vth    vref  vss  sky130_fd_pr__res_high_po       w=1.41 l=8.49                                          $ Rmid, ratio pair
 XR6  vref   vss   vss  sky130_fd_pr__res_high_po       w=1.41 l=184.19                                         $ Rbot, ratio pair
@@ -95,7 +97,7 @@ Cw5  co     vss   10f
 
 * fixed part, 13 units and a trim, 14.5 units less the vcap load in all
 XCF  vcap   vss   sky130_fd_pr__cap_mim_m3_1           w=10.75 l=10.75 mult=13 m=13                          $ the filter's unit, as its fixed part
-XCT  vcap   vss   sky130_fd_pr__cap_mim_m3_1           w=6.52 l=6.52                                         $ trim
+XCT  vcap   vss   sky130_fd_pr__cap_mim_m3_1           w=6.52 l=6.52                                         $ trim, fixed part 14.5 units at tt with the vcap load
 
 * binary units, the filter's unit capacitor
 * An m group shares one mismatch draw, and mult shrinks it to m separate units.

@@ -29,7 +29,9 @@ xbias    en ib1 ib2 ib3 ibvi vdd vss lrc_bias
 * ----------------------------------------------------------------------------
 xreplica vi_en rep_rst trial3 trial2 trial1 trial0 vcap vth ibvi vdd vss lrc_replica
 xcmp     vcap vth strobe cmp vdd vss lrc_comparator
-xcal     clk rst_n en cal_en code_ovr code_in3 code_in2 code_in1 code_in0 cmp
+* The clock pin drives one buffer, which drives the 23 flops with sharp edges
+xclkbuf  clk vss vss vdd vdd clk_buf sky130_fd_sc_hd__clkbuf_4
+xcal     clk_buf rst_n en cal_en code_ovr code_in3 code_in2 code_in1 code_in0 cmp
 +        trial3 trial2 trial1 trial0 rep_rst strobe vi_en code3 code2 code1 code0 cal_done
 +        vdd vss lrc_cal
 
@@ -55,5 +57,7 @@ cw_rst    rep_rst vss 15f
 cw_strobe strobe vss  15f
 cw_vien   vi_en  vss  15f
 cw_cmp    cmp    vss  10f
+* Clock tree of 23 flops
+cw_clk    clk_buf vss  30f
 
 .ends lrc_top

@@ -99,6 +99,16 @@ its fix. Figures name the run that made them. Every figure here comes from the s
    * - The AC run after the calibration found no output vector.
      - A save list in .control applies to every later analysis.
      - The outputs are in the save list of the transient.
+   * - The code read by the cal bench was 10.8, and the AC run drove code_in at 3.24 V.
+     - In a let line of .control, ngspice takes ``>`` as output redirection, so a comparison
+       became the bare voltage.
+     - Comparisons in let lines use gt, ge, lt and le.
+   * - The wait counter of the kit-cell logic skipped or repeated counts (20 to 23, 5 to 4), and
+       the search ended 36 to 57 cycles after reset release where the RTL takes 46.
+     - Time steps of up to 10 ns let ngspice step over the flops' internal transitions. The same
+       netlist in Icarus with the kit's cell models counted correctly.
+     - The step of every whole-circuit transient is held to 2 ns, which gives 46 cycles. The clock
+       pin also drives one clkbuf_4, which drives the flops.
    * - The kit-cell logic alone took 38 s for 0.6 us of transient.
      - About 1100 BSIM4 devices switch at every clock edge, with about 40 time points a cycle.
      - KLU as solver and 1 ns clock edges, 18 s for the same run.
