@@ -81,7 +81,55 @@ its fix. Figures name the run that made them. Every figure here comes from the s
      - The reverse-biased well junction is kept as its estimated capacitance. The same transient
        then takes 74 steps.
 
-1.3 Whole circuit and benches
+1.3 Bias, replica and comparator
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The bias stack and the replica mirror did not fit in 1.62 V.
+     - pfet_01v8 has a threshold of about 1.0 V (1.16 V at ss_cold).
+     - Both use pfet_01v8_lvt.
+   * - A PMOS-input V/I amplifier left about 1 % loop error.
+     - Its pair had 0.27 V against the mirror gate and a gain of 35.
+     - An lvt NMOS pair with Vref near vdd/2, 55 dB of loop gain.
+   * - 32 deg of margin in the V/I loop.
+     - The pole at the replica resistor node sat near crossover.
+     - A 10 pF MOS capacitor on the mirror gate (61 to 65 deg, vi_loop bench). A level-triggered
+       boost adds tail current while the replica node is low, so the loop still slews in time.
+   * - At ff_cold the first trial was 76 % off.
+     - The rising mirror drains lifted the cascode gate through Cgs and cut the cascodes off, and
+       the replica node overshot to 1.75 V.
+     - The boost holds the cascode gate low, and it is pulled low when idle.
+   * - -0.33 % loop error 400 ns after vi_en at ss_cold.
+     - The boost enable rose through a 0.2 uA pull-up, and a 2 pF cap sat on the cascode bias.
+     - The boost is on while idle, the cap is removed, and the cascode bias runs at 10 uA. Settling
+       is within 0.07 %.
+   * - 0.24 V across the mirror at ss_cold.
+     - The cascode bias came from Ib x Rb with a constant-gm current.
+     - A diode-connected lvt at high overdrive. Mirror droop from 0 to Vth is 0.19 % at most.
+   * - The ibvi pin sat at 1.49 V at ss_cold.
+     - A series switch on it barely conducted.
+     - The switch is removed, and a pull-down takes the bias current when idle.
+   * - 1.7 uA idle leakage at ff_hot, which also pulled the loop error to -0.42 %.
+     - lvt switches in the idle path.
+     - Standard-threshold switches and a series switch: 1 nA idle at tt, 0.4 uA at ff_hot.
+   * - R_on x C_rep of 0.51 ns at ss_hot, and the window moved 0.2 ns over corners.
+     - A 16 um reset switch.
+     - 32 um, 0.26 ns at ss_hot (replica bench).
+   * - 1 to 2 mV of comparator offset and memory through the divider.
+     - About 45 fC of kickback a decision into vcap and vth.
+     - Clock-driven devices cancel it on both inputs at the decision, and a delayed one on vth
+       cancels the charge taken after it. Static offset is under 0.2 mV.
+   * - A replica bench run took about 60 s.
+     - A 10 ps step, and alterparam with reset re-reading the kit at every search step.
+     - Steps of 0.1 to 0.2 ns, and the search alters the source's PWL vector.
+
+1.4 Whole circuit and benches
 -----------------------------
 
 .. list-table::
