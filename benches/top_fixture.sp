@@ -12,8 +12,10 @@
 
 .include ../cells/lrc_top.sp
 
-* KLU takes about 40 % off the transient of the kit-cell logic
-.option klu
+* KLU takes about 40 % off the transient of the kit-cell logic. A 1 TOhm
+* shunt on every node lets the DC solution of a mismatch sample converge,
+* because the free plates of the off replica units float at DC.
+.option klu rshunt=1e12
 
 * ----------------------------------------------------------------------------
 * Supply and common mode

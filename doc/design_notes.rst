@@ -160,3 +160,53 @@ its fix. Figures name the run that made them. Every figure here comes from the s
    * - The kit-cell logic alone took 38 s for 0.6 us of transient.
      - About 1100 BSIM4 devices switch at every clock edge, with about 40 time points a cycle.
      - KLU as solver and 1 ns clock edges, 18 s for the same run.
+   * - The startup bench's power-up search at tt never raised cal_done before the second
+       request, although vi_en fell after four strobes as at the end of a search.
+     - Not found yet. The same deck with a 1 us ramp and the clock starting 0.5 us before the
+       release gives 46 cycles, equal power-up and settled codes (6) and 0.11 us of bias settling.
+     - Open. The four rows that read the startup bench are pending.
+   * - At ff_hot the calibration transient never raises cal_done (cal and im3 benches).
+     - Not found yet. A 0.5 ns step limit gives the same. trtol = 1 raises cal_done after 46
+       cycles but finds code 11 (4.21 MHz) where the filter's own sweep puts the target near
+       12.3. Both point at the kit-cell logic or its simulation at the fast corner.
+     - Open. The rows that the cal and im3 benches serve at ff_hot are pending.
+   * - Mismatch samples of the cal bench at ss_cold fell back to ngspice's transient operating
+       point and ran past 25 minutes, where the nominal corner takes about 5.
+     - gmin and source stepping failed. The free plates of the off replica units float at DC.
+     - A 1 TOhm shunt on every node (rshunt) in the whole-circuit benches. Sample 2 then ran in
+       about 8 minutes, beside six other runs, and found code 2 (4.00 MHz).
+
+2. Run time of the calibration bench
+====================================
+
+A cal run at ss_cold must stay under 60 s on one core, so that the 45 cal runs of a sign-off fit
+the CI time. It does not yet. The table below gives the three attempts, each measured on the
+logic alone (the 95 kit cells of lrc_cal, 0.6 us of transient, one ngspice run at tt), and the
+whole bench at the end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Attempt
+     - Run
+     - Result
+   * - 1. KLU in place of the sparse solver
+     - logic alone
+     - 33 s to 21 s of transient
+   * - 2. 1 ns clock edges in place of 0.3 ns
+     - logic alone
+     - 21 s to 18 s of transient
+   * - 3. Looser trtol, abstol and vntol, gear integration, device bypass off
+     - logic alone
+     - no gain, and gear lost counts
+   * - The 2 ns step limit that keeps the flops' counts
+     - logic alone, 3 us
+     - 70 s to 106 s of transient
+   * - Whole cal bench at ss_cold
+     - ``signoff sim signoff/limner-rc.toml cal --corner ss_cold --samples 0``, two runs at once
+     - about 280 s of CPU a run (9 min 17 s for two), code 2, 3.99 MHz
+
+The cost is in the device evaluations. About 1500 BSIM4 devices are evaluated at every Newton
+iteration, at about 15 ms an iteration, and each clock cycle takes about 40 time points. A sign-off
+then holds about 46 cal runs, 5 im3 runs and 5 startup runs, which is about 50 minutes on 8 cores.

@@ -29,20 +29,24 @@ The signal path is on top and the calibration loop underneath.
 
 ## 2. Results
 
-The table below gives the figures of the runs named beside them. Every figure comes from the
+The table below gives the figures of one `signoff run signoff/limner-rc.toml` on a clean clone
+(build/signoff/limner-rc/spec/table.md holds them after a run). Every figure comes from the
 schematic, with the search logic as kit cells at transistor level. No block is drawn yet, so no
 figure comes from an extracted layout, and the Verilog-A model is not built yet.
 
-| Row | Limit | tt | Run |
-|-----|-------|----|-----|
-| Calibrated -3 dB corner | 3.8 to 4.2 MHz | 4.04 MHz (code 6) | `signoff sim signoff/limner-rc.toml cal --corner tt --samples 0` |
-| Passband ripple, DC to 3.2 MHz | 1 dB or less | 0.56 dB | same run |
-| Attenuation at 8 MHz | 28 dB or more | 49.6 dB | same run |
-| Calibration done, cycles from enable | 64 or less | 48 | same run |
-| Input-referred IM3 at 1 MHz | 55 dB or more | 100.0 dB | `signoff sim signoff/limner-rc.toml im3 --corner tt --samples 0` |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|-----|-------|----|---------|--------|---------|--------|
+| Calibrated code | | 6 | 2 | 1 | 14 | no result |
+| Calibrated -3 dB corner (MHz) | 3.8 to 4.2 | 4.038 | 3.995 | 3.996 | 4.006 | no result |
+| Passband ripple, DC to 3.2 MHz (dB) | 1.0 or less | 0.56 | 0.73 | 0.73 | 0.55 | no result |
+| Attenuation at 8 MHz (dB) | 28 or more | 49.6 | 54.4 | 54.1 | 45.6 | no result |
+| Calibration done (cycles) | 64 or less | 46 | 46 | 46 | 46 | no result |
+| Input-referred IM3 at 1 MHz (dB) | 55 or more | 100.0 | 88.3 | 94.0 | 106.1 | no result |
+| Idle supply current (mA) | 4.0 or less | 2.02 | | | | |
 
-The corners, the mismatch samples and every other row are judged by `make test`, whose last lines
-print the open items of `signoff/pending`.
+At ff_hot the calibration transient never raises cal_done, so the cal and im3 benches give no
+figure there. That corner is on the pending list with the start-up bench, whose power-up search at
+tt also ends without cal_done. Both are described in `doc/design_notes.rst`.
 
 ## 3. Use
 
