@@ -29,10 +29,13 @@ The signal path is on top and the calibration loop underneath.
 
 ## 2. Results
 
-The table below gives the figures of one `signoff run signoff/limner-rc.toml` on a clean clone
-(build/signoff/limner-rc/spec/table.md holds them after a run). Every figure comes from the
-schematic, with the search logic as kit cells at transistor level. No block is drawn yet, so no
-figure comes from an extracted layout, and the Verilog-A model is not built yet.
+The table below gives the figures of the cal, im3 and idle benches from a `signoff run
+signoff/limner-rc.toml` on a clean clone of commit 22d435d, which was stopped after those benches
+had finished. The later commits add a 1 TOhm node shunt to the whole-circuit benches for the DC
+solution of mismatch samples, so a later run can differ in the last digits. Every figure comes from
+the schematic, with the search logic as kit cells at transistor level. No block is drawn yet, so no
+figure comes from an extracted layout, and the Verilog-A model is not built yet. After a run,
+`build/signoff/limner-rc/spec/table.md` holds every figure.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |-----|-------|----|---------|--------|---------|--------|
@@ -52,7 +55,7 @@ tt also ends without cal_done. Both are described in `doc/design_notes.rst`.
 
 The project needs the tools of its machine image on the path: `signoff` (the sign-off command),
 ngspice, Yosys with read_slang, and the sky130A kit under `$PDK_ROOT`. Python 3 needs numpy and
-pytest. Two commands cover normal use:
+pytest. The measurement scripts need nothing of scipy so far, so it is not installed. Two commands cover normal use:
 
 | Command | What it does |
 |---------|--------------|
