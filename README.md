@@ -47,9 +47,9 @@ figure comes from an extracted layout, and the Verilog-A model is not built yet.
 | Input-referred IM3 at 1 MHz (dB) | 55 or more | 100.0 | 88.3 | 94.0 | 106.1 | no result |
 | Idle supply current (mA) | 4.0 or less | 2.02 | | | | |
 
-In a later clean-clone run of commit 281ece3, 18 of the first 19 mismatch samples of the cal
-bench at ss_cold found code 2 and met the corner and the ripple. Sample 19 found code 1 and a
-corner of 4.25 MHz. The row needs 38 of 40 samples.
+In a later clean-clone run of commit 281ece3, 30 of the first 32 mismatch samples of the cal
+bench at ss_cold found code 2 and met the corner and the ripple. Samples 19 and 31 missed (sample
+19 found code 1 and a corner of 4.25 MHz). The row needs 38 of 40 samples.
 
 At ff_hot the calibration transient never raises cal_done, so the cal and im3 benches give no
 figure there. That corner is on the pending list with the start-up bench, whose power-up search at
