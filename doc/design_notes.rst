@@ -161,15 +161,28 @@ its fix. Figures name the run that made them. Every figure here comes from the s
      - About 1100 BSIM4 devices switch at every clock edge, with about 40 time points a cycle.
      - KLU as solver and 1 ns clock edges, 18 s for the same run.
    * - The startup bench's power-up search at tt never raised cal_done before the second
-       request, although vi_en fell after four strobes as at the end of a search.
-     - Not found yet. The same deck with a 1 us ramp and the clock starting 0.5 us before the
-       release gives 46 cycles, equal power-up and settled codes (6) and 0.11 us of bias settling.
-     - Open. The four rows that read the startup bench are pending.
-   * - At ff_hot the calibration transient never raises cal_done (cal and im3 benches).
-     - Not found yet. A 0.5 ns step limit gives the same. trtol = 1 raises cal_done after 46
-       cycles but finds code 11 (4.21 MHz) where the filter's own sweep puts the target near
-       12.3. Both point at the kit-cell logic or its simulation at the fast corner.
-     - Open. The rows that the cal and im3 benches serve at ff_hot are pending.
+       request, and at ff_hot the calibration transient never raised cal_done (cal and im3
+       benches). At ff_hot the wait counter held its count for up to eight cycles, with D and Q
+       of a counter flop apart, and vi_en never rose.
+     - ngspice accepted a 0.27 ns step across the clock edge in which a flop's output flipped
+       before its clock had risen and then flipped back, so the flop lost the edge. The default
+       trtol of 7 lets the truncation error estimate pass such a step. The logic alone (the kit
+       cells of lrc_cal, clkbuf_4, ff_hot, 2.75 us) shows it: with a 2 ns step limit vi_en never
+       rises; trtol = 1, 2 or 3, reltol = 1e-4, chgtol = 1e-16, or a clock source with a corner
+       every 0.1 ns through each edge all give the RTL's timing (vi_en at 1.376 us, cal_done at
+       2.376 us); gear integration and chgtol = 1e-15 do not.
+     - ``.option trtol=1`` in top_fixture.sp, which every whole-circuit bench includes. It keeps
+       the most margin of those that worked, at about 15 % more time than trtol = 3 (section 2).
+       With it and the change below, the startup bench at tt gives 46 cycles, equal power-up and
+       settled codes (6) and 0.11 us of bias settling (schematic run).
+   * - At ff_hot, with the flops fixed, the search found code 11 and the corner was 4.21 MHz,
+       where a sweep of the filter alone puts the target near code 12.3.
+     - rep_rst rose on the same clock edge as strobe, so the reset switch discharged vcap while
+       the comparator was still deciding. The second trial (code 12) had vcap 23 mV above vth at
+       the strobe and was decided low. The plan resets the replica in the first cycle of a trial,
+       not in the decide cycle, and the replica bench drives it so.
+     - rep_rst stays low through the decide cycle and rises in the next one (rtl/lrc_cal.sv).
+       The cal bench at ff_hot then finds code 12, 4.05 MHz, 0.54 dB of ripple (schematic run).
    * - Mismatch samples of the cal bench at ss_cold fell back to ngspice's transient operating
        point and ran past 25 minutes, where the nominal corner takes about 5.
      - gmin and source stepping failed. The free plates of the off replica units float at DC.
@@ -180,9 +193,8 @@ its fix. Figures name the run that made them. Every figure here comes from the s
 ====================================
 
 A cal run at ss_cold must stay under 60 s on one core, so that the 45 cal runs of a sign-off fit
-the CI time. It does not yet. The table below gives the three attempts, each measured on the
-logic alone (the 95 kit cells of lrc_cal, 0.6 us of transient, one ngspice run at tt), and the
-whole bench at the end.
+the CI time. It does not. The first three attempts were measured on the logic alone (the kit
+cells of lrc_cal, 0.6 us of transient, one ngspice run at tt); the later rows name their runs.
 
 .. list-table::
    :header-rows: 1
@@ -203,10 +215,24 @@ whole bench at the end.
    * - The 2 ns step limit that keeps the flops' counts
      - logic alone, 3 us
      - 70 s to 106 s of transient
-   * - Whole cal bench at ss_cold
+   * - Whole cal bench at ss_cold, before trtol = 1
      - ``signoff sim signoff/limner-rc.toml cal --corner ss_cold --samples 0``, two runs at once
      - about 280 s of CPU a run (9 min 17 s for two), code 2, 3.99 MHz
+   * - trtol = 1, which keeps the flops' edges (section 1.4)
+     - logic alone at ff_hot, 2.75 us, ten runs at once
+     - 261 s of CPU. trtol = 3 (225 s) and chgtol = 1e-16 (239 s) also keep the RTL's timing;
+       chgtol = 1e-15 (196 s) loses counts. In runs without the kit's start-up lines a step
+       limit of 5 ns or 10 ns in place of 2 ns changed the time by under 8 %: the time points
+       sit on the clock edges.
+   * - Whole cal bench at ss_cold, with trtol = 1
+     - ``signoff sim signoff/limner-rc.toml cal --corner ss_cold --samples 0``, eight runs at once
+     - 9 min 19 s of CPU, of which about 50 s is the transient operating point that ngspice
+       falls back to when gmin and source stepping fail; code 2, 3.995 MHz
 
-The cost is in the device evaluations. About 1500 BSIM4 devices are evaluated at every Newton
-iteration, at about 15 ms an iteration, and each clock cycle takes about 40 time points. A sign-off
-then holds about 46 cal runs, 5 im3 runs and 5 startup runs, which is about 50 minutes on 8 cores.
+The cost is in the kit-cell logic. The logic alone at ff_hot takes about 230 s of the run; its
+1100 BSIM4 devices switch at every clock edge, and each edge takes about 15 time points. The
+operating point at ss_cold fails gmin and source stepping (also with itl1 = 1000, gminsteps = 100
+or a node set on the comparator's latch) and converges in the transient fallback; a node shunt of
+10 GOhm in place of 1 TOhm converged it once and 1 GOhm did not, so the shunt was left at 1 TOhm.
+The target is not met. The way left open is a smaller lrc_cal: fewer flops and gates switching
+at each edge.

@@ -160,8 +160,11 @@ module lrc_cal (
     // Outputs
     // ------------------------------------------------------------------------
 
-    // rep_rst and strobe both leave a flop on the rising edge, so the charge
-    // window is one clock period to within the skew of two matched flops.
+    // rep_rst falls and strobe rises, each from a flop on a rising edge, so the
+    // charge window is one clock period to within the skew of two matched
+    // flops. The replica stays out of reset through the decide cycle and is
+    // reset in the next one, so that the comparator decides while the ramp still
+    // rises, and not on a node that the reset switch is already discharging.
     logic [3:0] code_found;
     logic       search_end;
 
@@ -176,7 +179,7 @@ module lrc_cal (
             code_found <= 4'b0000;
             cal_done   <= 1'b0;
         end else begin
-            rep_rst <= (state_next != CHARGE);
+            rep_rst <= (state_next != CHARGE) && (state_next != DECIDE);
             strobe  <= (state_next == DECIDE);
             vi_en   <= en_on && !search_end && ((state != IDLE) || (request && wait_late));
             if (search_end)

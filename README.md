@@ -29,31 +29,36 @@ The signal path is on top and the calibration loop underneath.
 
 ## 2. Results
 
-The table below gives the figures of the cal, im3 and idle benches from a `signoff run
-signoff/limner-rc.toml` on a clean clone of commit 22d435d, which was stopped after those benches
-had finished. The later commits add a 1 TOhm node shunt to the whole-circuit benches for the DC
-solution of mismatch samples, so a later run can differ in the last digits. Every figure comes from
-the schematic, with the search logic as kit cells at transistor level. No block is drawn yet, so no
-figure comes from an extracted layout, and the Verilog-A model is not built yet. After a run,
-`build/signoff/limner-rc/spec/table.md` holds every figure.
+The table gives the figures of single-bench runs of this tree, each
+`signoff sim signoff/limner-rc.toml BENCH --corner C --samples 0`. Every figure comes from the
+schematic, with the search logic as kit cells at transistor level. No block is drawn yet, so no
+figure comes from an extracted layout, and the Verilog-A model is not built yet. After a whole
+`signoff run`, `build/signoff/limner-rc/spec/table.md` holds every figure.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |-----|-------|----|---------|--------|---------|--------|
-| Calibrated code | | 6 | 2 | 1 | 14 | no result |
-| Calibrated -3 dB corner (MHz) | 3.8 to 4.2 | 4.038 | 3.995 | 3.996 | 4.006 | no result |
-| Passband ripple, DC to 3.2 MHz (dB) | 1.0 or less | 0.56 | 0.73 | 0.73 | 0.55 | no result |
-| Attenuation at 8 MHz (dB) | 28 or more | 49.6 | 54.4 | 54.1 | 45.6 | no result |
-| Calibration done (cycles) | 64 or less | 46 | 46 | 46 | 46 | no result |
-| Input-referred IM3 at 1 MHz (dB) | 55 or more | 100.0 | 88.3 | 94.0 | 106.1 | no result |
-| Idle supply current (mA) | 4.0 or less | 2.02 | | | | |
+| Calibrated code (cal) | | 6 | 2 | 1 | 14 | 12 |
+| Calibrated -3 dB corner, MHz (cal) | 3.8 to 4.2 | 4.038 | 3.995 | 3.996 | 4.006 | 4.051 |
+| Passband ripple to 3.2 MHz, dB (cal) | 1.0 or less | 0.56 | 0.74 | 0.73 | 0.55 | 0.54 |
+| Attenuation at 8 MHz, dB (cal) | 28 or more | 49.6 | 54.3 | 54.1 | 45.6 | 43.2 |
+| Calibration done, cycles (cal) | 64 or less | 46 | 46 | 46 | 46 | 46 |
+| Power-up cycles from a 10 us ramp (startup) | 64 or less | 46 | 46 | 46 | 46 | 46 |
+| Power-up code against a settled search (startup) | equal | 6, 6 | 2, 2 | 1, 1 | 14, 14 | 12, 12 |
+| Bias settling after the ramp, us (startup) | 1 or less | 0.11 | 0.15 | 0.15 | 0.08 | 0.11 |
+| Input-referred IM3, dB (im3) | 55 or more | 100.0 | 88.3 | 94.0 | 106.1 | 110.6 |
+| Idle supply current, mA (idle) | 4.0 or less | 2.02 | | | | |
+| Differential loop phase margin, deg (dm_loop) | 45 or more | 61.2 | | | | |
+| Common-mode loop phase margin, deg (cm_loop) | 45 or more | 63.8 | | | | |
+| V/I loop phase margin, deg (vi_loop) | 45 or more | 63.4 | | | | |
+| Output noise, uVrms (noise, stretch) | 120 or less | 102.9 | | | | |
 
-In a later clean-clone run of commit 281ece3, 30 of the first 32 mismatch samples of the cal
-bench at ss_cold found code 2 and met the corner and the ripple. Samples 19 and 31 missed (sample
-19 found code 1 and a corner of 4.25 MHz). The row needs 38 of 40 samples.
-
-At ff_hot the calibration transient never raises cal_done, so the cal and im3 benches give no
-figure there. That corner is on the pending list with the start-up bench, whose power-up search at
-tt also ends without cal_done. Both are described in `doc/design_notes.rst`.
+The slow process at 15 C, between the two slow corners, finds code 2 and a corner of 3.906 MHz.
+The IM3 figures at ss_cold, ss_hot and ff_cold come from an earlier whole run (commit 22d435d),
+before the reset of the replica was moved out of the decide cycle; the code that the tone run
+holds did not change at those corners. Blank cells were not run alone; the whole `signoff run`
+covers them. Of the mismatch samples at ss_cold, samples 1 to 4, 6, 7, 19 and 31 were run (the
+last two had missed before the reset was moved); all found code 2 and met the corner and the
+ripple. The row needs 38 of 40.
 
 ## 3. Use
 
