@@ -233,6 +233,9 @@ The cost is in the kit-cell logic. The logic alone at ff_hot takes about 230 s o
 1100 BSIM4 devices switch at every clock edge, and each edge takes about 15 time points. The
 operating point at ss_cold fails gmin and source stepping (also with itl1 = 1000, gminsteps = 100
 or a node set on the comparator's latch) and converges in the transient fallback; a node shunt of
-10 GOhm in place of 1 TOhm converged it once and 1 GOhm did not, so the shunt was left at 1 TOhm.
+10 GOhm in place of 1 TOhm converged it once and 1 GOhm did not. In the clean-clone run of
+commit c5431cf, mismatch samples 8, 14, 16 and 20 sat in the transient operating point for over
+40 minutes each with 1 TOhm; the same operating point of sample 14 took 75 s with 10 GOhm, so the
+whole-circuit benches now use 10 GOhm (0.1 nA a volt).
 The target is not met. The way left open is a smaller lrc_cal: fewer flops and gates switching
 at each edge.

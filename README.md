@@ -56,9 +56,12 @@ The slow process at 15 C, between the two slow corners, finds code 2 and a corne
 The IM3 figures at ss_cold, ss_hot and ff_cold come from an earlier whole run (commit 22d435d),
 before the reset of the replica was moved out of the decide cycle; the code that the tone run
 holds did not change at those corners. Blank cells were not run alone; the whole `signoff run`
-covers them. Of the mismatch samples at ss_cold, samples 1 to 4, 6, 7, 19 and 31 were run (the
-last two had missed before the reset was moved); all found code 2 and met the corner and the
-ripple. The row needs 38 of 40.
+covers them. In a clean-clone run of commit c5431cf, stopped after 79 minutes, 25 of the 26
+mismatch samples at ss_cold that had finished found code 2 and met the corner and the ripple
+(samples 19 and 31, which had missed before the reset was moved, among them); sample 13 found
+code 3 and a corner of 3.776 MHz. Samples 8, 14, 16 and 20 were still in ngspice's transient
+operating point after 40 minutes, which the node shunt of the next commit addresses. The row
+needs 38 of 40.
 
 ## 3. Use
 
