@@ -12,14 +12,12 @@
 
 .include ../cells/lrc_top.sp
 
-* KLU takes about 40 % off the transient of the kit-cell logic. A 10 GOhm
-* shunt on every node (0.1 nA a volt) helps the DC solution converge, because
-* the free plates of the off replica units float at DC; with 1 TOhm some
-* mismatch samples sat in ngspice's transient operating point for over 40
-* minutes. With the default trtol of 7 ngspice accepted steps across a clock
-* edge in which a flop lost the edge (counter stuck at ff_hot); trtol = 1
-* keeps every edge.
-.option klu rshunt=1e10 trtol=1
+* KLU takes about 40 % off the transient of the kit-cell logic. A 1 TOhm
+* shunt on every node lets the DC solution of a mismatch sample converge,
+* because the free plates of the off replica units float at DC. With the
+* default trtol of 7 ngspice accepted steps across a clock edge in which a
+* flop lost the edge (counter stuck at ff_hot); trtol = 1 keeps every edge.
+.option klu rshunt=1e12 trtol=1
 
 * ----------------------------------------------------------------------------
 * Supply and common mode

@@ -235,7 +235,11 @@ operating point at ss_cold fails gmin and source stepping (also with itl1 = 1000
 or a node set on the comparator's latch) and converges in the transient fallback; a node shunt of
 10 GOhm in place of 1 TOhm converged it once and 1 GOhm did not. In the clean-clone run of
 commit c5431cf, mismatch samples 8, 14, 16 and 20 sat in the transient operating point for over
-40 minutes each with 1 TOhm; the same operating point of sample 14 took 75 s with 10 GOhm, so the
-whole-circuit benches now use 10 GOhm (0.1 nA a volt).
+40 minutes each with 1 TOhm; the same operating point of sample 14 took 75 s with 10 GOhm. With
+10 GOhm, though, the AC operating point of the nominal ss_cold run settled at 0.90 mA against
+1.39 mA at the end of the transient (clean-clone run of commit 705fb6b), so a leak of 0.1 nA a
+volt is enough to move the start-up of the bias at -40 C. The shunt is back at 1 TOhm, the cal
+bench stops a run at 30 minutes, and row mc_yield is pending. The start-up's weak node at ss_cold
+is an open design item.
 The target is not met. The way left open is a smaller lrc_cal: fewer flops and gates switching
 at each edge.

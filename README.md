@@ -60,8 +60,7 @@ covers them. In a clean-clone run of commit c5431cf, stopped after 79 minutes, 2
 mismatch samples at ss_cold that had finished found code 2 and met the corner and the ripple
 (samples 19 and 31, which had missed before the reset was moved, among them); sample 13 found
 code 3 and a corner of 3.776 MHz. Samples 8, 14, 16 and 20 were still in ngspice's transient
-operating point after 40 minutes, which the node shunt of the next commit addresses. The row
-needs 38 of 40.
+operating point after 40 minutes. The row needs 38 of 40, so it is on the pending list.
 
 ## 3. Use
 
