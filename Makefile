@@ -14,46 +14,68 @@ CELL_SPICE := $(KIT_LIB)/spice/sky130_fd_sc_hd.spice
 
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
-.PHONY: all logic-spice typ corners mc test pytest signoff pending core model logic datasheet clean
+.PHONY: all logic-views typ corners mc test pytest signoff pending core model logic datasheet clean
 
-all: logic-spice
+all: logic-views
 
 # ----------------------------------------------------------------------------
-# Search logic as kit cells
+# Search logic, kit-cell view
 # ----------------------------------------------------------------------------
 
-build/lrc_cal.json: rtl/lrc_cal.sv rtl/lrc_cal.tcl
+build/lrc_search.json: rtl/lrc_search.sv rtl/lrc_search.tcl
 	@mkdir -p build
-	TMPDIR=/tmp LRC_LIBERTY=$(LIBERTY) yosys -q -l build/lrc_cal.yosys.log -c rtl/lrc_cal.tcl
+	TMPDIR=/tmp LRC_LIBERTY=$(LIBERTY) yosys -q -l build/lrc_search.yosys.log -c rtl/lrc_search.tcl
 
-build/lrc_cal.sp: build/lrc_cal.json scripts/json_to_spice.py
-	$(PYTHON) scripts/json_to_spice.py $< $(CELL_SPICE) --top lrc_cal --output $@
+build/lrc_search.sp: build/lrc_search.json scripts/json_to_spice.py
+	$(PYTHON) scripts/json_to_spice.py $< $(CELL_SPICE) --top lrc_search --output $@
 
-logic-spice: build/lrc_cal.sp
+# ----------------------------------------------------------------------------
+# Search logic, RTL view for d_cosim
+# ----------------------------------------------------------------------------
+# vlnggen exits 0 whatever Verilator or the link did, and names its library
+# after the first .v file it is given, which here is none (so ".so"). Every
+# step is therefore checked here, and the old library is removed first so
+# that a failed build never leaves a stale one behind.
+
+COSIM_SOURCES := rtl/lrc_search.sv rtl/lrc_search_cosim.sv
+
+build/lrc_search_cosim.so: $(COSIM_SOURCES)
+	@rm -rf build/cosim $@
+	@mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- --top-module lrc_search_cosim -Wall \
+	  $(addprefix ../../,$(COSIM_SOURCES)) > vlnggen.log 2>&1 \
+	  || { cat vlnggen.log; exit 1; }
+	@if grep -q '^%Error' build/cosim/vlnggen.log || [ ! -f build/cosim/.so ]; then \
+	  cat build/cosim/vlnggen.log; echo "error: vlnggen built no library"; exit 1; fi
+	@nm -D build/cosim/.so | grep -qw Cosim_setup \
+	  || { echo "error: build/cosim/.so lacks its entry point Cosim_setup"; exit 1; }
+	mv build/cosim/.so $@
+
+logic-views: build/lrc_search.sp build/lrc_search_cosim.so
 
 # ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
 
-typ: logic-spice
+typ: logic-views
 	$(SIGNOFF) sim $(CONFIG) cal im3 --corner tt -j $(CORES)
 
-corners: logic-spice
+corners: logic-views
 	$(SIGNOFF) sim $(CONFIG) cal im3 --corner $(CORNERS) -j $(CORES)
 
-mc: logic-spice
+mc: logic-views
 	$(SIGNOFF) sim $(CONFIG) cal --corner ss_cold --samples 40 -j $(CORES)
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: logic-spice pytest signoff pending
+test: logic-views pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic-spice
+signoff: logic-views
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  $(SIGNOFF) run $$config -j $(CORES) || status=1; \

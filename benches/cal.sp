@@ -7,7 +7,13 @@ limner-rc calibration transient, then AC at the found code
 * rst_n and cal_en rise together at t_go, the search runs, and the code read
 * at the end is held through code_ovr for the AC run of the same instance.
 
+.include ../cells/lrc_search_rtl.sp
 .include top_fixture.sp
+
+* ngspice drops trtol to 1 whenever XSPICE devices are present. The search
+* runs as RTL here, with no kit flop whose edge a long step could lose, so
+* the default is restored.
+.option xtrtol=7
 
 .param t_go   = 100n
 .param t_stop = 2.75u
@@ -32,9 +38,18 @@ limner-rc calibration transient, then AC at the found code
 .csparam vsup   = {vdd}
 
 .control
-save cal_done code3 code2 code1 code0 outp outn vdd#branch
-* The step is held to 2 ns. With 10 ns the kit-cell flops lost counts.
+save cal_done code3 code2 code1 code0 outp outn vdd#branch xdut.vi_en
 tran 0.1n $&t_stop 0 2n
+
+* ----------------------------------------------------------------------------
+* Logic model
+* ----------------------------------------------------------------------------
+* A missing or stale d_cosim library leaves every output at zero.
+let vimax = vecmax(v(xdut.vi_en))
+if vimax < vsup/2
+  echo "error: vi_en never rose, so the search logic did not run"
+  quit 1
+end
 
 * ----------------------------------------------------------------------------
 * Calibration
@@ -86,6 +101,16 @@ alter vci0 dc = $&volt0
 op
 let iend = $iend_found
 let iop  = i(vdd)
+
+* d_cosim holds its outputs at zero here, so the banks must take code_in
+* through the kit-cell override mux.
+let half = vsup/2
+let code_op = 8*(v(code3) gt half) + 4*(v(code2) gt half) + 2*(v(code1) gt half) + (v(code0) gt half)
+let code_want = $code_found
+if code_op ne code_want
+  echo "error: the AC operating point holds code $&code_op, not the calibrated $&code_want"
+  quit 1
+end
 let iop_delta_pct = 100 * abs(iop - iend) / abs(iend)
 if iop_delta_pct > 5
   echo "error: the AC operating point draws $&iop A against $&iend A at the end of the transient"

@@ -7,7 +7,13 @@ limner-rc supply current with the calibration idle
 * well after cal_done, so it holds the op-amps, the bias, the clocked logic
 * and whatever the replica and comparator still draw.
 
+.include ../build/lrc_search.sp
 .include top_fixture.sp
+
+* With ngspice's default trtol of 7 a step across a clock edge could make a
+* kit flop's output flip before its clock rose and flip back, so the flop lost
+* the edge. trtol = 1 keeps every edge.
+.option trtol=1
 
 .param t_go   = 100n
 .param t_stop = 2.9u

@@ -8,7 +8,12 @@ limner-rc two-tone intermodulation after calibration
 * which a receiver may do once calibrated. scripts/im3_post.py reads the
 * waveforms and the 1 MHz gain that this deck writes.
 
+.include ../cells/lrc_search_rtl.sp
 .include top_fixture.sp
+
+* ngspice drops trtol to 1 whenever XSPICE devices are present. The search
+* runs as RTL here, so the default is restored.
+.option xtrtol=7
 
 .param t_go   = 100n
 .param t_stop = 2.75u
@@ -31,9 +36,15 @@ limner-rc two-tone intermodulation after calibration
 .csparam vsup   = {vdd}
 
 .control
-save cal_done code3 code2 code1 code0
-* The step is held to 2 ns. With 10 ns the kit-cell flops lost counts.
+save cal_done code3 code2 code1 code0 xdut.vi_en
 tran 0.1n $&t_stop 0 2n
+
+* A missing or stale d_cosim library leaves every output at zero.
+let vimax = vecmax(v(xdut.vi_en))
+if vimax < vsup/2
+  echo "error: vi_en never rose, so the search logic did not run"
+  quit 1
+end
 
 * ----------------------------------------------------------------------------
 * Calibration
@@ -51,6 +62,8 @@ let bit3 = v(code3)[last] gt half
 let bit2 = v(code2)[last] gt half
 let bit1 = v(code1)[last] gt half
 let bit0 = v(code0)[last] gt half
+let code_found = 8*bit3 + 4*bit2 + 2*bit1 + bit0
+set code_held = $&code_found
 
 * ----------------------------------------------------------------------------
 * Held code, tones on
@@ -73,9 +86,19 @@ print gain_1mhz > im3_gain.txt
 print gain_1mhz
 
 * Two whole microseconds after two of settling
-save srcp srcn outp outn
+* d_cosim holds its outputs at zero in an operating point, and after a reset
+* it may not send them again, so the held code is read back from the banks'
+* lines at the start of the tone run, which is its operating point.
+save srcp srcn outp outn code3 code2 code1 code0
 option reltol=1e-5
 tran 0.5n 4u 0 0.5n
+let half = vsup/2
+let code_run = 8*(v(code3)[0] gt half) + 4*(v(code2)[0] gt half) + 2*(v(code1)[0] gt half) + (v(code0)[0] gt half)
+let code_want = $code_held
+if code_run ne code_want
+  echo "error: the tone run holds code $&code_run, not the calibrated $&code_want"
+  quit 1
+end
 linearize srcp srcn outp outn
 let vin  = v(srcp) - v(srcn)
 let vout = v(outp) - v(outn)

@@ -8,7 +8,13 @@ limner-rc power-up from a supply ramp with calibration
 * power-up search is done, cal_en falls and rises again, and the settled
 * second search must find the same code.
 
+.include ../build/lrc_search.sp
 .include top_fixture.sp
+
+* With ngspice's default trtol of 7 a step across a clock edge could make a
+* kit flop's output flip before its clock rose and flip back, so the flop lost
+* the edge. trtol = 1 keeps every edge.
+.option trtol=1
 
 .param t_ramp = 10u
 .param t_go   = 10u

@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// lrc_cal.sv : calibration sequencer and 4-bit SAR search
+// lrc_cal.sv : calibration logic with the code override
 // ----------------------------------------------------------------------------
 
 module lrc_cal (
@@ -18,183 +18,25 @@ module lrc_cal (
     output logic       cal_done
 );
 
-    // ------------------------------------------------------------------------
-    // Timing
-    // ------------------------------------------------------------------------
+    logic [3:0] found;
 
-    localparam int HOLD_CYCLES   = 32;
-    localparam int SETTLE_CYCLES = 8;
+    lrc_search search (
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .en       (en),
+        .cal_en   (cal_en),
+        .cmp      (cmp),
+        .trial    (trial),
+        .rep_rst  (rep_rst),
+        .strobe   (strobe),
+        .vi_en    (vi_en),
+        .found    (found),
+        .cal_done (cal_done)
+    );
 
-    typedef enum logic [1:0] {
-        IDLE   = 2'd0,
-        RESET  = 2'd1,
-        CHARGE = 2'd2,
-        DECIDE = 2'd3
-    } state_t;
-
-    // ------------------------------------------------------------------------
-    // Input synchronisers
-    // ------------------------------------------------------------------------
-
-    logic [1:0] en_sync;
-    logic [1:0] cal_en_sync;
-    logic       cal_en_last;
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            en_sync     <= 2'b00;
-            cal_en_sync <= 2'b00;
-            cal_en_last <= 1'b0;
-        end else begin
-            en_sync     <= {en_sync[0], en};
-            cal_en_sync <= {cal_en_sync[0], cal_en};
-            cal_en_last <= cal_en_sync[1];
-        end
-    end
-
-    logic en_on;
-    logic cal_en_on;
-    logic cal_en_rise;
-
-    assign en_on       = en_sync[1];
-    assign cal_en_on   = cal_en_sync[1];
-    assign cal_en_rise = cal_en_on && !cal_en_last;
-
-    // ------------------------------------------------------------------------
-    // Enable hold and replica settling
-    // ------------------------------------------------------------------------
-
-    // One counter serves both waits. It counts the cycles of en high up to
-    // HOLD_CYCLES, which covers the bias start-up. vi_en rises SETTLE_CYCLES
-    // before the count ends, so that the V/I loop settles inside the hold. A
-    // request that arrives after the hold rewinds the counter by SETTLE_CYCLES.
-    state_t     state;
-    logic       request;
-    logic       start;
-    logic [4:0] wait_count;
-    logic       wait_done;
-    logic       wait_late;
-
-    assign wait_done = (wait_count == 5'(HOLD_CYCLES - 1));
-    assign wait_late = (wait_count >= 5'(HOLD_CYCLES - 1 - SETTLE_CYCLES));
-    assign start     = en_on && (state == IDLE) && request && wait_done && vi_en;
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            wait_count <= '0;
-        else if (!en_on)
-            wait_count <= '0;
-        else if (request && wait_done && !vi_en)
-            wait_count <= 5'(HOLD_CYCLES - 1 - SETTLE_CYCLES);
-        else if (!wait_done)
-            wait_count <= wait_count + 5'd1;
-    end
-
-    // ------------------------------------------------------------------------
-    // Request
-    // ------------------------------------------------------------------------
-
-    // en low with cal_en high also requests, so that a standby with cal_en
-    // held high calibrates again when en returns.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            request <= 1'b0;
-        else if (cal_en_rise || (!en_on && cal_en_on))
-            request <= 1'b1;
-        else if (start)
-            request <= 1'b0;
-    end
-
-    // ------------------------------------------------------------------------
-    // Successive approximation
-    // ------------------------------------------------------------------------
-
-    logic [1:0] bit_index;
-    logic [3:0] result;
-    logic [3:0] result_next;
-    state_t     state_next;
-
-    always_comb begin
-        state_next = state;
-        case (state)
-            IDLE:    if (start) state_next = RESET;
-            RESET:   state_next = CHARGE;
-            CHARGE:  state_next = DECIDE;
-            DECIDE:  if (bit_index == 2'd0) state_next = IDLE;
-                     else                   state_next = RESET;
-            default: state_next = IDLE;
-        endcase
-        if (!en_on)
-            state_next = IDLE;
-    end
-
-    // A kept bit means the replica charged past Vth, so its capacitance (and
-    // the filter's) is still too small.
-    always_comb begin
-        result_next = result;
-        if (start) begin
-            result_next = 4'b1000;
-        end else if (state == DECIDE) begin
-            result_next[bit_index] = cmp;
-            if (bit_index != 2'd0)
-                result_next[bit_index - 2'd1] = 1'b1;
-        end
-    end
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            state     <= IDLE;
-            bit_index <= 2'd3;
-            result    <= 4'b0000;
-        end else begin
-            state  <= state_next;
-            result <= result_next;
-            if (!en_on || start)
-                bit_index <= 2'd3;
-            else if (state == DECIDE && bit_index != 2'd0)
-                bit_index <= bit_index - 2'd1;
-        end
-    end
-
-    // ------------------------------------------------------------------------
-    // Outputs
-    // ------------------------------------------------------------------------
-
-    // rep_rst falls and strobe rises, each from a flop on a rising edge, so the
-    // charge window is one clock period to within the skew of two matched
-    // flops. The replica stays out of reset through the decide cycle and is
-    // reset in the next one, so that the comparator decides while the ramp still
-    // rises, and not on a node that the reset switch is already discharging.
-    logic [3:0] code_found;
-    logic       search_end;
-
-    assign search_end = en_on && (state == DECIDE) && (bit_index == 2'd0);
-    assign trial      = (state == IDLE) ? 4'b0000 : result;
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            rep_rst    <= 1'b1;
-            strobe     <= 1'b0;
-            vi_en      <= 1'b0;
-            code_found <= 4'b0000;
-            cal_done   <= 1'b0;
-        end else begin
-            rep_rst <= (state_next != CHARGE) && (state_next != DECIDE);
-            strobe  <= (state_next == DECIDE);
-            vi_en   <= en_on && !search_end && ((state != IDLE) || (request && wait_late));
-            if (search_end)
-                code_found <= result_next;
-            if (!en_on || start)
-                cal_done <= 1'b0;
-            else if (search_end)
-                cal_done <= 1'b1;
-        end
-    end
-
-    // ------------------------------------------------------------------------
-    // Override
-    // ------------------------------------------------------------------------
-
-    assign code = code_ovr ? code_in : code_found;
+    // The transistor views build this mux from kit cells outside the search,
+    // because a co-simulated search holds its outputs at zero in every
+    // operating point and code_in must still reach the banks there.
+    assign code = code_ovr ? code_in : found;
 
 endmodule

@@ -1,13 +1,13 @@
 # ----------------------------------------------------------------------------
-# lrc_cal.tcl : synthesis of lrc_cal to sky130_fd_sc_hd cells
+# lrc_search.tcl : synthesis of lrc_search to sky130_fd_sc_hd cells
 # ----------------------------------------------------------------------------
 
 yosys -import
 
 set liberty $::env(LRC_LIBERTY)
 
-read_slang rtl/lrc_cal.sv --top lrc_cal
-synth -top lrc_cal -flatten
+read_slang rtl/lrc_search.sv --top lrc_search
+synth -top lrc_search -flatten
 
 # Plain static cells only
 dfflibmap -liberty $liberty
@@ -17,4 +17,4 @@ setundef -zero
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 opt_clean -purge
 stat
-write_json build/lrc_cal.json
+write_json build/lrc_search.json
