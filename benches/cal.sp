@@ -15,6 +15,10 @@ limner-rc calibration transient, then AC at the found code
 * the default is restored.
 .option xtrtol=7
 
+* KLU lost the operating point of some mismatch samples at ss_cold, where
+* the default solver, with its stronger pivoting, converges in gmin stepping.
+.option sparse
+
 .param t_go   = 100n
 .param t_stop = 2.75u
 .param t_clk  = 50n

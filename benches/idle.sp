@@ -15,6 +15,9 @@ limner-rc supply current with the calibration idle
 * the edge. trtol = 1 keeps every edge.
 .option trtol=1
 
+* KLU takes about 40 % off the transient of the kit-cell logic.
+.option klu
+
 .param t_go   = 100n
 .param t_stop = 2.9u
 .param t_clk  = 50n

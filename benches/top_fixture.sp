@@ -2,8 +2,8 @@
 * top_fixture.sp : receiver around lrc_top for the whole-circuit benches
 * ----------------------------------------------------------------------------
 *
-* The including deck includes one view of lrc_search first, and sets every
-* parameter below.
+* The including deck includes one view of lrc_search first, chooses the
+* matrix solver, and sets every parameter below.
 *   t_go, t_clk, t_edge   release of rst_n and cal_en, clock period, edges
 *   ramp, t_ramp, t_clk0  supply ramp (0 or 1), its length, clock start
 *   t_re                  a second request on cal_en (after the run if unused)
@@ -12,11 +12,6 @@
 *   ovr, hold3 to hold0   held code through code_ovr (each 0 or 1)
 
 .include ../cells/lrc_top.sp
-
-* KLU takes about 40 % off the transient of the kit-cell logic. A 1 TOhm
-* shunt on every node lets the DC solution of a mismatch sample converge,
-* because the free plates of the off replica units float at DC.
-.option klu rshunt=1e12
 
 * ----------------------------------------------------------------------------
 * Supply and common mode

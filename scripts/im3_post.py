@@ -10,6 +10,8 @@ import sys
 
 import numpy as np
 
+import runlog
+
 TONES_HZ = (8e6, 15e6)
 IM3_HZ   = 1e6
 WINDOW_S = (2e-6, 4e-6)
@@ -103,10 +105,11 @@ def im3_below_tones(time, source, output, gain_1mhz, window=WINDOW_S):
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
+        runlog.check_run_log(os.path.join(folder, "run.log"))
         table = read_columns(os.path.join(folder, "im3_wave.txt"), 4)
         gain = read_value(os.path.join(folder, "im3_gain.txt"), "gain_1mhz")
         im3 = im3_below_tones(table[:, 0], table[:, 1], table[:, 3], gain)
-    except (OSError, MeasureError) as error:
+    except (OSError, MeasureError, runlog.RunLogError) as error:
         print(f"error: im3_post: {error}")
         return 1
     print(f"im3_db = {im3:.3f}")

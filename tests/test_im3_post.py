@@ -3,11 +3,14 @@
 # ----------------------------------------------------------------------------
 
 import math
+import pathlib
 
 import numpy as np
 import pytest
 
 import im3_post
+
+CASES = pathlib.Path(__file__).parent / "cases"
 
 STEP = 1e-9
 
@@ -108,7 +111,18 @@ def test_main_prints_figure(tmp_path, monkeypatch, capsys):
     table = np.column_stack([time, source, time, output])
     np.savetxt(tmp_path / "im3_wave.txt", table)
     (tmp_path / "im3_gain.txt").write_text("gain_1mhz = 1.000000e+00\n")
+    (tmp_path / "run.log").write_text((CASES / "runlog_clean.log").read_text())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert im3_post.main() == 0
     printed = capsys.readouterr().out
     assert float(printed.split("=")[1]) == pytest.approx(61.0, abs=0.02)
+
+
+def test_main_fails_on_a_transient_operating_point(tmp_path, monkeypatch, capsys):
+    time, source, output = waves(product_db=61.0)
+    np.savetxt(tmp_path / "im3_wave.txt", np.column_stack([time, source, time, output]))
+    (tmp_path / "im3_gain.txt").write_text("gain_1mhz = 1.000000e+00\n")
+    (tmp_path / "run.log").write_text((CASES / "runlog_fallback.log").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert im3_post.main() == 1
+    assert "transient operating point" in capsys.readouterr().out
