@@ -20,8 +20,9 @@ module lrc_search (
     // Timing
     // ------------------------------------------------------------------------
 
-    localparam int HOLD_CYCLES   = 32;
-    localparam int SETTLE_CYCLES = 8;
+    localparam int         HOLD_CYCLES   = 32;
+    localparam int         SETTLE_CYCLES = 8;
+    localparam logic [4:0] SETTLE_POINT  = 5'(HOLD_CYCLES - 1 - SETTLE_CYCLES);
 
     typedef enum logic [1:0] {
         IDLE   = 2'd0,
@@ -63,18 +64,22 @@ module lrc_search (
     // ------------------------------------------------------------------------
 
     // One counter serves both waits. It counts the cycles of en high up to
-    // HOLD_CYCLES, which covers the bias start-up. vi_en rises SETTLE_CYCLES
-    // before the count ends, so that the V/I loop settles inside the hold. A
-    // request that arrives after the hold rewinds the counter by SETTLE_CYCLES.
+    // HOLD_CYCLES, which covers the bias start-up. vi_en rises at the settle
+    // point, SETTLE_CYCLES before the count ends, so that the V/I loop settles
+    // inside the hold. A request that finds the count past the settle point
+    // with vi_en still low rewinds the counter to it, because the loop would
+    // otherwise get less than SETTLE_CYCLES before the first trial.
     state_t     state;
     logic       request;
     logic       start;
     logic [4:0] wait_count;
     logic       wait_done;
     logic       wait_late;
+    logic       wait_past;
 
     assign wait_done = (wait_count == 5'(HOLD_CYCLES - 1));
-    assign wait_late = (wait_count >= 5'(HOLD_CYCLES - 1 - SETTLE_CYCLES));
+    assign wait_late = (wait_count >= SETTLE_POINT);
+    assign wait_past = (wait_count >= SETTLE_POINT + 5'd1);
     assign start     = en_on && (state == IDLE) && request && wait_done && vi_en;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -82,8 +87,8 @@ module lrc_search (
             wait_count <= '0;
         else if (!en_on)
             wait_count <= '0;
-        else if (request && wait_done && !vi_en)
-            wait_count <= 5'(HOLD_CYCLES - 1 - SETTLE_CYCLES);
+        else if (request && wait_past && !vi_en)
+            wait_count <= SETTLE_POINT;
         else if (!wait_done)
             wait_count <= wait_count + 5'd1;
     end
