@@ -14,7 +14,7 @@ CELL_SPICE := $(KIT_LIB)/spice/sky130_fd_sc_hd.spice
 
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
-.PHONY: all logic-views typ corners mc test pytest signoff pending core model logic datasheet clean
+.PHONY: all logic-views typ corners mc crossed test pytest signoff pending core model logic datasheet clean
 
 all: logic-views
 
@@ -58,13 +58,18 @@ logic-views: build/lrc_search.sp build/lrc_search_cosim.so
 # ----------------------------------------------------------------------------
 
 typ: logic-views
-	$(SIGNOFF) sim $(CONFIG) cal im3 --corner tt -j $(CORES)
+	$(SIGNOFF) sim $(CONFIG) cal im3 --corner tt --samples 0 -j $(CORES)
 
 corners: logic-views
-	$(SIGNOFF) sim $(CONFIG) cal im3 --corner $(CORNERS) -j $(CORES)
+	$(SIGNOFF) sim $(CONFIG) cal im3 --corner $(CORNERS) --samples 0 -j $(CORES)
 
 mc: logic-views
 	$(SIGNOFF) sim $(CONFIG) cal --corner ss_cold --samples 40 -j $(CORES)
+
+# Block benches at crossed corners, recorded in doc/design_notes.rst
+crossed: logic-views
+	$(SIGNOFF) sim benches/crossed.toml cal powerup bank comparator replica vi_loop \
+	  --samples 0 -j $(CORES) --out build/crossed
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

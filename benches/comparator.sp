@@ -43,7 +43,7 @@ Vn     sn     0      {vth}
 Rn     sn     inn    22.5k
 Cn     inn    0      1.5p
 
-Xdut   inp    inn    clk    out    vdd    0      lrc_comparator
+Xdut   inp    inn    clk    vdd    out    vdd    0      lrc_comparator
 Xload  out    0      0      vddl   vddl   y      sky130_fd_sc_hd__inv_1
 
 * ----------------------------------------------------------------------------
@@ -58,7 +58,7 @@ XMrs   rinp   rs     0      0      sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 a
 Rn2    sn     rinn   22.5k
 Cn2    rinn   0      1.5p
 
-Xramp  rinp   rinn   clk    rout   vdd    0      lrc_comparator
+Xramp  rinp   rinn   clk    vdd    rout   vdd    0      lrc_comparator
 Xrload rout   0      0      vddl   vddl   ry     sky130_fd_sc_hd__inv_1
 
 .control

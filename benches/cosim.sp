@@ -14,7 +14,10 @@
 .param t_edge = 1n
 .param ramp   = 0
 .param t_ramp = 1n
+.param t_vcm  = 0
+.param t_vcmr = {t_ramp}
 .param t_clk0 = 0
+.param req    = 1
 .param t_re   = 1
 .param tone_a = 0
 .param tone_b = 0

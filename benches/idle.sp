@@ -1,11 +1,13 @@
 limner-rc supply current with the calibration idle
 * ----------------------------------------------------------------------------
-* idle.sp : supply current after the start-up calibration
+* idle.sp : supply current with the clock running and no search
 * ----------------------------------------------------------------------------
 *
-* The current is averaged over the last eight clock periods, which start
-* well after cal_done, so it holds the op-amps, the bias, the clocked logic
-* and whatever the replica and comparator still draw.
+* rst_n is released with cal_en low, so the logic counts its hold with the
+* V/I loop off, as it sits after a calibration. The banks hold the typical
+* code through code_ovr. The current is averaged over eight clock periods
+* and holds the op-amps, the bias, the clocked logic and whatever the
+* replica and comparator still draw.
 
 .include ../build/lrc_search.sp
 .include top_fixture.sp
@@ -19,20 +21,23 @@ limner-rc supply current with the calibration idle
 .option klu
 
 .param t_go   = 100n
-.param t_stop = 2.9u
+.param t_stop = 700n
 .param t_clk  = 50n
 .param t_edge = 1n
 .param ramp   = 0
 .param t_ramp = 1n
+.param t_vcm  = 0
+.param t_vcmr = {t_ramp}
 .param t_clk0 = 0
+.param req    = 0
 .param t_re   = 1
 .param tone_a = 0
 .param tone_b = 0
 .param clk_on = 1
-.param ovr    = 0
+.param ovr    = 1
 .param hold3  = 0
-.param hold2  = 0
-.param hold1  = 0
+.param hold2  = 1
+.param hold1  = 1
 .param hold0  = 0
 .param park   = 0
 .csparam t_stop = {t_stop}
@@ -40,23 +45,21 @@ limner-rc supply current with the calibration idle
 .csparam vsup   = {vdd}
 
 .control
-save cal_done vdd#branch
+save cal_done vdd#branch xdut.vi_en
 * The step is held to 2 ns. With 10 ns the kit-cell flops lost counts.
 tran 0.1n $&t_stop 0 2n
 
 let nomeas = -1e30
-let tdone  = nomeas
 let iavg   = nomeas
 let half   = vsup/2
-meas tran tdone when v(cal_done)=$&half rise=1
 let t_from = t_stop - 8*t_clk
 meas tran iavg avg i(vdd) from=$&t_from to=$&t_stop
-if (tdone <= 0) | (iavg <= nomeas)
-  echo "error: the calibration never raised cal_done"
+if iavg <= nomeas
+  echo "error: the supply current could not be averaged"
   quit 1
 end
-if tdone > t_from
-  echo "error: cal_done rose inside the averaging window"
+if (vecmax(v(xdut.vi_en)) > half) | (vecmax(v(cal_done)) > half)
+  echo "error: the logic left its idle state"
   quit 1
 end
 

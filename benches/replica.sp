@@ -72,7 +72,7 @@ Xbt0   t01    0      0      vdd    vdd    t0     sky130_fd_sc_hd__buf_2
 * Replica under test with the comparator and its kit cell load
 * ----------------------------------------------------------------------------
 Xdut   vi_en  rep_rst t3    t2     t1     t0     vcap   vth    ibvi   vddr   0  lrc_replica
-Xcmp   vcap   vth    strobe out    vdd    0      lrc_comparator
+Xcmp   vcap   vth    strobe vi_en  out    vdd    0      lrc_comparator
 Xload  out    0      0      vdd    vdd    y      sky130_fd_sc_hd__inv_1
 
 * ----------------------------------------------------------------------------
@@ -87,10 +87,10 @@ Vp0    p0     0      0
 Vpck   pck    0      0
 Vprobe pcap   0      DC {vdd/4} AC 1 PWL(0 {vdd/4} 10n {vdd/4} 10.1n 0 300n 0 350n {vdd/2})
 Xprobe pvi    prr    p3     p2     p1     p0     pcap   pth    ibvi2  vdd    0  lrc_replica
-Xpcmp  pcap   pth    pck    pout   vdd    0      lrc_comparator
+Xpcmp  pcap   pth    pck    vdd    pout   vdd    0      lrc_comparator
 Vprob2 qcap   0      PWL(0 {vdd/4} 10n {vdd/4} 10.1n 0 300n 0 400n {vdd/2})
 Xprob2 pvi    prr    p3     p2     p1     p0     qcap   qth    ibvi3  vdd    0  lrc_replica
-Xqcmp  qcap   qth    pck    qout   vdd    0      lrc_comparator
+Xqcmp  qcap   qth    pck    vdd    qout   vdd    0      lrc_comparator
 Xbias3 en     d1     d2     d3     ibvi3  vdd    0      lrc_bias
 Xl7    d1     d1     0      0      sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xl8    d2     d2     0      0      sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

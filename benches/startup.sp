@@ -20,8 +20,11 @@ limner-rc power-up from a supply ramp with calibration
 .option klu
 
 .param t_ramp = 10u
+.param t_vcm  = 0
+.param t_vcmr = {t_ramp}
 .param t_go   = 10u
 .param t_clk0 = 10u
+.param req    = 1
 .param t_re   = 12.45u
 .param t_stop = 14.1u
 .param t_clk  = 50n
@@ -44,7 +47,9 @@ limner-rc power-up from a supply ramp with calibration
 
 .control
 save cal_done code3 code2 code1 code0 @m.xdut.xbias.xo1.msky130_fd_pr__pfet_01v8_lvt[id]
-tran 0.1n $&t_stop
+* The step is held to 2 ns. Without a limit the ramp alone ran for over 20
+* minutes, as the kit flops' internal nodes follow the rising supply.
+tran 0.1n $&t_stop 0 2n
 
 let nomeas = -1e30
 let half   = vsup/2

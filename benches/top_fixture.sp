@@ -6,6 +6,8 @@
 * matrix solver, and sets every parameter below.
 *   t_go, t_clk, t_edge   release of rst_n and cal_en, clock period, edges
 *   ramp, t_ramp, t_clk0  supply ramp (0 or 1), its length, clock start
+*   t_vcm, t_vcmr         start and end of the vcm ramp
+*   req                   cal_en raised with rst_n (1) or left low (0)
 *   t_re                  a second request on cal_en (after the run if unused)
 *   tone_a, tone_b        8 and 15 MHz tones, peak differential, or 0
 *   clk_on, park          clock running, rst_n held low (each 0 or 1)
@@ -13,11 +15,17 @@
 
 .include ../cells/lrc_top.sp
 
+* ngspice's dynamic gmin stepping starts with a gmin factor of 10 a step. The
+* operating point of some mismatch samples at ss_cold, where the bias start-up
+* and the three op-amps turn on together, failed at that pace and fell back
+* to a transient. A factor of 2 follows them through.
+.option gminfactor=2
+
 * ----------------------------------------------------------------------------
 * Supply and common mode
 * ----------------------------------------------------------------------------
 vdd     vdd    0      dc {vdd*(1-ramp)} pwl(0 {vdd*(1-ramp)} {t_ramp} {vdd})
-vcmsrc  vcms   0      dc {vdd*(1-ramp)/2} pwl(0 {vdd*(1-ramp)/2} {t_ramp} {vdd/2})
+vcmsrc  vcms   0      dc {vdd*(1-ramp)/2} pwl(0 {vdd*(1-ramp)/2} {t_vcm+1p} {vdd*(1-ramp)/2} {t_vcm+t_vcmr} {vdd/2})
 rcm     vcms   vcm    100
 ccm     vcm    0      10p
 
@@ -43,7 +51,7 @@ ven     ens    0      dc {vdd*(1-ramp)} pwl(0 {vdd*(1-ramp)} {t_go} {vdd*(1-ramp
 ren     ens    en     1k
 vrst    rsts   0      dc 0 pwl(0 0 {t_go} 0 {t_go+t_edge} {vdd*(1-park)})
 rrst    rsts   rst_n  1k
-vcal    cals   0      dc 0 pwl(0 0 {t_go} 0 {t_go+t_edge} {vdd} {t_re} {vdd} {t_re+t_edge} 0
+vcal    cals   0      dc 0 pwl(0 0 {t_go} 0 {t_go+t_edge} {vdd*req} {t_re} {vdd*req} {t_re+t_edge} 0
 +                     {t_re+200n} 0 {t_re+200n+t_edge} {vdd})
 rcal    cals   cal_en 1k
 vovr    ovrs   0      dc {vdd*ovr}

@@ -41,7 +41,7 @@ Vck    clk    0      0
 
 Xvi    vi_en  vs     vr     vcap   vth    ibvi   vi_enb vddr   0      lrc_replica_vi
 Xbank  vi_enb rep_rst t3    t2     t1     t0     vcap   0      lrc_replica_bank
-Xcmp   vcap   vth    clk    out    vdd    0      lrc_comparator
+Xcmp   vcap   vth    clk    vi_en  out    vdd    0      lrc_comparator
 Xload  out    0      0      vdd    vdd    y      sky130_fd_sc_hd__inv_1
 
 * Tian probe

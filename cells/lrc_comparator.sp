@@ -2,7 +2,7 @@
 * lrc_comparator.sp : StrongARM latch with SR output latch
 * ----------------------------------------------------------------------------
 
-.subckt lrc_comparator inp inn clk out vdd vss
+.subckt lrc_comparator inp inn clk en out vdd vss
 
 * clock buffer
 XB1  clkb clk  vss  vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ light load on the strobe flop
@@ -64,6 +64,15 @@ XM19 qb   set  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XM20 qb   q    vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XM21 qb1  set  vdd  vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
 XM22 qb   q    qb1  vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
+
+* idle clear
+* The SR latch holds through every reset phase, so at DC it has no state of
+* its own and an operating point finds it half way, drawing crowbar current.
+* While the replica is idle (en low) q is held low, which leaves one DC
+* solution and cmp low.
+XE1  enb  en   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XE2  enb  en   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XM25 q    enb  vss  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ outruns the 1.68 um series pull-up of q
 
 * output driver
 XM23 out  qb   vss  vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88  ps=1.88   $ drives one kit cell input

@@ -18,6 +18,13 @@ xmcp   ncas   pcas   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=2  l=2   nf=1  ad=
 xmsp   nsink  pcas   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=4  l=2   nf=1  ad=1.16 as=1.16 pd=8.58  ps=8.58   $ 10 uA into the sink diode
 xmsd   nsink  nsink  vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=0.5 nf=1  ad=0.29 as=0.29 pd=2.58  ps=2.58   $ one finger of the sinks
 
+* Start-up sinks. Each first-stage output is pulled down by a small fixed
+* current, so that a starved pair (outputs and summing nodes near vss, as
+* when vcm arrives after en) can no longer hold the output stage off. In
+* normal operation the CMFB adds this current to the loads.
+xmkp   firstp ib     vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=1   nf=1  ad=0.29 as=0.29 pd=2.58  ps=2.58   $ 1.25 uA, costs 7 mV of output common mode
+xmkn   firstn ib     vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=1   nf=1  ad=0.29 as=0.29 pd=2.58  ps=2.58
+
 * The cascode gate rides on the tail node, so the pair keeps 0.15 V across it
 * for any input common mode and corner. More would push the cascode out of
 * saturation at ss_cold, where the output stage holds firstp near 0.48 V.

@@ -28,7 +28,7 @@ xbias    en ib1 ib2 ib3 ibvi vdd vss lrc_bias
 * Calibration
 * ----------------------------------------------------------------------------
 xreplica vi_en rep_rst trial3 trial2 trial1 trial0 vcap vth ibvi vdd vss lrc_replica
-xcmp     vcap vth strobe cmp vdd vss lrc_comparator
+xcmp     vcap vth strobe vi_en cmp vdd vss lrc_comparator
 
 * ----------------------------------------------------------------------------
 * Logic boundary
