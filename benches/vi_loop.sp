@@ -4,7 +4,9 @@ lrc_replica V/I loop phase margin and lrc_bias start-up
 * ----------------------------------------------------------------------------
 * The V/I loop is built from the replica's own loop and bank subcircuits, and
 * opened between vr and the amplifier's sense input by a Tian probe: a 0 V
-* source in series and a current injected at vr. The bank holds code 6 out of
+* source in series and a current injected at the sense input. The two runs
+* go to vi_loop.txt, and scripts/loop_margin.py takes the margin from every
+* 0 dB crossing of the loop gain. The bank holds code 6 out of
 * reset and the comparator loads vcap and vth, as in lrc_replica. Reset holds
 * vcap low, as in the first cycle of a trial, since out of reset the mirror
 * would run vcap to the rail. Three more
@@ -44,9 +46,9 @@ Xbank  vi_enb rep_rst t3    t2     t1     t0     vcap   0      lrc_replica_bank
 Xcmp   vcap   vth    clk    out    vdd    0      lrc_comparator
 Xload  out    0      0      vdd    vdd    y      sky130_fd_sc_hd__inv_1
 
-* Tian probe
-Vinj   vr     vs     DC 0 AC 0
-Iinj   0      vr     DC 0 AC 0
+* Tian probe, sense side positive
+Vinj   vs     vr     DC 0 AC 0
+Iinj   0      vs     DC 0 AC 0
 
 * a whole replica held idle, which must draw nothing in the DC solution
 Vddi   vddi   0      {vdd}
@@ -113,22 +115,16 @@ let rep_idle_na = -op1.x_iddi/1n
 alter vinj acmag = 1
 alter iinj acmag = 0
 ac dec 40 1k 1g
+let tv = -v(vr)/v(vs)
 alter vinj acmag = 0
 alter iinj acmag = 1
 ac dec 40 1k 1g
-let tloop = -1/(1 - 1/(2*(ac1.i(vinj)*ac2.v(vr) - ac1.v(vr)*ac2.i(vinj)) + ac1.v(vr) + ac2.i(vinj)))
-let tmag = mag(tloop)
-let tph = 180/pi*cph(tloop)
-meas ac x_t0 find tmag at=1k
-meas ac x_fu when tmag=1 fall=1
-meas ac x_pu find tph when tmag=1 fall=1
-let pm_deg = 180 + x_pu
-let ugf_mhz = x_fu/1meg
-let loop_gain_db = 20*log10(x_t0)
+let ia = i(vinj)
+let tv = ac1.tv
+set wr_singlescale
+set wr_vecnames
+wrdata vi_loop.txt tv ia
 setplot const
-let pm_deg = ac2.pm_deg
-let ugf_mhz = ac2.ugf_mhz
-let loop_gain_db = ac2.loop_gain_db
 
 * ----------------------------------------------------------------------------
 * Bias start-up
@@ -146,9 +142,6 @@ let settle_en_us = (x_ts - 1u)/1u
 let settle_en_1pct_us = (x_ts1 - 1u)/1u
 let ramp_in_band_us = x_tp/1u
 
-echo "pm_deg = $&pm_deg"
-echo "ugf_mhz = $&ugf_mhz"
-echo "loop_gain_db = $&loop_gain_db"
 echo "loop_err_pct = $&loop_err_pct"
 echo "bias_dc_ua = $&bias_dc_ua"
 echo "bias_off_na = $&bias_off_na"
