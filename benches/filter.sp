@@ -25,10 +25,11 @@ vb2    b2    0     {vdd*(floor(code/4) - 2*floor(code/8))}
 vb1    b1    0     {vdd*(floor(code/2) - 2*floor(code/4))}
 vb0    b0    0     {vdd*(code - 2*floor(code/2))}
 
-* integrator bias
-ib1    vdd   ib1   10u
-ib2    vdd   ib2   10u
-ib3    vdd   ib3   10u
+* bias, en high through 1 kOhm
+ven    en0   0     {vdd}
+ren    en0   en    1k
+xbias  en    ib1   ib2   ib3   ibvi  vdd   0     lrc_bias
+xlvi   ibvi  ibvi  0     0     sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ the replica's ibvi diode
 
 xdut   inp inn outp outn vcm b3 b2 b1 b0 ib1 ib2 ib3 vdd 0 lrc_filter
 
