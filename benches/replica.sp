@@ -4,7 +4,9 @@ lrc_replica charge window, levels, current and code threshold
 * ----------------------------------------------------------------------------
 * Xdut runs four trials from logic edges, with the comparator on vcap and vth:
 * code 6 first, then 1, 14 and 6 again. vi_en rises 400 ns before the first
-* trial. Xprobe and Xprobe2 are replicas at code 6 whose vcap a probe source
+* trial. Xlate runs the same trials with its vi_en rising only 100 ns before
+* the first window, and its first two windows are compared with those of Xdut.
+* Xprobe and Xprobe2 are replicas at code 6 whose vcap a probe source
 * ramps from 0 to vdd/2, in 50 ns and in 100 ns. The two charges give the
 * replica's charge capacitance over the ramp and the mirror's mean current.
 * Xprobe's op point at vcap = vdd/4 also gives the small-signal capacitance
@@ -13,6 +15,7 @@ lrc_replica charge window, levels, current and code threshold
 
 .param tper  = 50n
 .param ten   = 200n
+.param tlate = 550n
 
 * filter bank (fixed part of 15 units) and R1, for the equivalent capacitance
 .param cu_w  = 10.75
@@ -76,6 +79,20 @@ Xcmp   vcap   vth    strobe out    vdd    0      lrc_comparator
 Xload  out    0      0      vdd    vdd    y      sky130_fd_sc_hd__inv_1
 
 * ----------------------------------------------------------------------------
+* Replica enabled 100 ns before its first window, its own bias and comparator
+* ----------------------------------------------------------------------------
+Vvil   vil0   0      PWL(0 0 {tlate} 0 {tlate+0.3n} {vdd})
+Rvil   vil0   vil1   300
+Xbvil  vil1   0      0      vdd    vdd    vi_late sky130_fd_sc_hd__buf_2
+Xlate  vi_late rep_rst t3   t2     t1     t0     lcap   lth    ibvil  vdd    0  lrc_replica
+Xlcmp  lcap   lth    strobe lout   vdd    0      lrc_comparator
+Xlload lout   0      0      vdd    vdd    ly     sky130_fd_sc_hd__inv_1
+Xbias4 en     e1     e2     e3     ibvil  vdd    0      lrc_bias
+Xl10   e1     e1     0      0      sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xl11   e2     e2     0      0      sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xl12   e3     e3     0      0      sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ----------------------------------------------------------------------------
 * Probe replicas, enabled and out of reset, vcap driven by the probe sources
 * ----------------------------------------------------------------------------
 Vpv    pvi    0      {vdd}
@@ -110,7 +127,7 @@ set num_threads=1
 * ----------------------------------------------------------------------------
 * Trials
 * ----------------------------------------------------------------------------
-save v(vcap) v(vth) v(rep_rst) v(strobe) v(out) v(vdd) v(xdut.xvi.vref) v(xdut.vr) i(vddr)
+save v(vcap) v(vth) v(rep_rst) v(strobe) v(out) v(vdd) v(xdut.xvi.vref) v(xdut.vr) i(vddr) v(lcap)
 +    i(vprobe) i(vprob2) i(vcu) i(vcf) i(vr1) v(xprobe.vr)
 tran 0.1n 1210n
 
@@ -157,6 +174,12 @@ meas tran x_vth14 find v(vth) at=x_tstr_c
 let vt14 = x_vt_c
 let t_d = x_tstr_c + 40n
 meas tran x_out14 find v(out) at=$&t_d
+
+* the late replica's first two windows
+meas tran x_vl_a find v(lcap) at=x_tstr_a
+meas tran x_vl_b find v(lcap) at=x_tstr_b
+let first_err = 100*(x_vl_a/x_vt_a - 1)
+let second_err = 100*(x_vl_b/x_vt_b - 1)
 
 * vr when the first trial starts, 400 ns after vi_en
 meas tran x_vr400 find v(xdut.vr) at=600n
@@ -234,6 +257,8 @@ let window_ns = cq6*vt6/i_avg/1n
 let window_slope_ns = vt6/slope6/1n
 let window_repeat_ns = vt6d/tran1.slope6d/1n
 let vth_v = vth6
+let first_window_error_pct = tran1.first_err
+let second_window_error_pct = tran1.second_err
 let vref_v = tran1.x_vref
 let i_ua = i_avg/1u
 let i_mid_ua = i_mid/1u
@@ -280,6 +305,8 @@ echo "window_ns = $&window_ns"
 echo "window_slope_ns = $&window_slope_ns"
 echo "window_repeat_ns = $&window_repeat_ns"
 echo "vth_v = $&vth_v"
+echo "first_window_error_pct = $&first_window_error_pct"
+echo "second_window_error_pct = $&second_window_error_pct"
 echo "vref_v = $&vref_v"
 echo "i_ua = $&i_ua"
 echo "i_mid_ua = $&i_mid_ua"
