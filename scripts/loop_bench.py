@@ -14,6 +14,7 @@ import netlist_cut
 
 CELL      = "lrc_integrator"
 OP_LIMIT  = 0.1        # V, output common mode off vcm that marks a latched integrator
+IB_LEAST  = 0.3        # V, least op-amp bias pin voltage with the bias running
 CODES     = (0, 15)
 
 # cut nets, whether the diode on the net stays on the driving side, sweep
@@ -139,23 +140,30 @@ def loop_commands(kind, chain, sweep, name, plots):
 
 
 def deck(mode, header, netlist_text, fixture_text, chains):
+    """The deck, its loops as (kind, chain, code, file name), and the operating-point values it prints."""
     settings = MODES[mode]
-    saves, checks, body, plots, loops = [], [], [], [], []
+    saves, body, plots, loops, checks = [], [], [], [], []
     for chain in chains:
         for kind in settings["cuts"]:
             for net in CUT_NETS[kind]:
                 one = probe(chain, net)
                 saves += [f"v({one['up']})", f"v({one['down']})", one["branch"]]
-        outputs = [vector(chain, port) for port in ("outp", "outn", "vcm")]
-        saves += [f"v({node})" for node in outputs]
-        checks += [f"let op_cm = (v({outputs[0]}) + v({outputs[1]}))/2 - v({outputs[2]})",
-                   f'echo "op_cm_{position(chain)} = $&op_cm"']
+        saves += [f"v({vector(chain, port)})" for port in ("outp", "outn", "vcm", "ib")]
     if mode == "opamp":
         saves.append("vdd#branch")
-        checks += ["let op_idd = -i(vdd)", 'echo "op_idd = $&op_idd"']
 
+    # every code gets its own checked operating point, which its AC runs repeat
     for code in settings["codes"]:
-        body.append(f"alter vcode dc = {'$&vdd_level' if code else 0}")
+        body += [f"alter vcode dc = {'$&vdd_level' if code else 0}", "op"]
+        for chain in chains:
+            outp, outn, vcm, ib = (vector(chain, port) for port in ("outp", "outn", "vcm", "ib"))
+            tag = f"{position(chain)}_code{code}"
+            body += [f"let op_value = (v({outp}) + v({outn}))/2 - v({vcm})", f'echo "op_cm_{tag} = $&op_value"',
+                     f"let op_value = v({ib})", f'echo "op_ib_{tag} = $&op_value"']
+            checks += [(f"op_cm_{tag}", "cm"), (f"op_ib_{tag}", "ib")]
+        if mode == "opamp":
+            body += ["let op_value = -i(vdd)", f'echo "op_idd_code{code} = $&op_value"']
+            checks.append((f"op_idd_code{code}", "idd"))
         for chain in chains:
             for kind in settings["cuts"]:
                 name = f"loop_{kind}_{position(chain)}_code{code}"
@@ -165,8 +173,8 @@ def deck(mode, header, netlist_text, fixture_text, chains):
     text = [f"{CELL} loop bench: {mode} loops with Tian probes on the product netlist",
             f'.include "{header}"', netlist_text, fixture_text, ".csparam vdd_level = {vdd}",
             ".control", "set wr_singlescale", "set wr_vecnames",
-            "save " + " ".join(dict.fromkeys(saves)), "op", *checks, *body, ".endc", ".end"]
-    return "\n".join(text) + "\n", loops
+            "save " + " ".join(dict.fromkeys(saves)), *body, ".endc", ".end"]
+    return "\n".join(text) + "\n", loops, checks
 
 
 def fixture_without(fixture, netlist):
@@ -181,15 +189,17 @@ def fixture_without(fixture, netlist):
 # ----------------------------------------------------------------------------
 
 def run(folder, text):
+    """The ngspice log of the deck, and how many operating points took the transient fallback."""
     deck_path, log_path = os.path.join(folder, "loops.sp"), os.path.join(folder, "loops.log")
     with open(deck_path, "w") as handle:
         handle.write(text)
     for name in os.listdir(folder):
         if name.startswith("loop_") and name.endswith(".txt"):
             os.remove(os.path.join(folder, name))
+    # Line buffering keeps a message on stderr from landing inside a printed number.
     with open(log_path, "w") as log:
         try:
-            done = subprocess.run(["ngspice", "-b", deck_path], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+            done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck_path], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                                   stdin=subprocess.DEVNULL)
         except OSError as error:
             raise BenchError(f"ngspice did not start: {error.strerror}") from None
@@ -198,31 +208,30 @@ def run(folder, text):
     faults = [match.group(0).strip() for match in FAULTS.finditer(log_text)]
     if done.returncode != 0 or faults:
         raise BenchError(f"ngspice exited with {done.returncode}: {faults[0] if faults else 'no message'}; see {log_path}")
-    if "Transient op" in log_text:
-        raise BenchError(f"an operating point converged only by the transient fallback; see {log_path}")
-    return log_text
+    return log_text, log_text.count("Transient op finished")
 
 
-def op_values(log_text, chains, mode):
+def op_values(log_text, checks):
+    """The printed operating-point values, checked against a latched integrator and an unbiased op-amp."""
     found = dict(re.findall(r"(?m)^(op_\w+) = (\S+)\s*$", log_text))
-    names = [f"op_cm_{position(chain)}" for chain in chains] + ["op_idd"] * (mode == "opamp")
     values = {}
-    for name in names:
+    for name, kind in checks:
         if name not in found:
             raise BenchError(f"the operating point printed no {name}")
         try:
             values[name] = float(found[name])
         except ValueError:
             raise BenchError(f"{name} = {found[name]} is not a number") from None
-    worst = max(abs(values[f"op_cm_{position(chain)}"]) for chain in chains)
-    if worst > OP_LIMIT:
-        raise BenchError(f"an integrator's output common mode sits {worst:.3f} V off vcm at the operating point")
+        if kind == "cm" and abs(values[name]) > OP_LIMIT:
+            raise BenchError(f"{name}: an integrator's output common mode sits {values[name]:.3f} V off vcm")
+        if kind == "ib" and values[name] < IB_LEAST:
+            raise BenchError(f"{name}: the op-amp's bias pin sits at {values[name]:.3f} V, so its bias is off")
+    worst = max(abs(values[name]) for name, kind in checks if kind == "cm")
     return values, worst
 
 
-def figures(mode, folder, loops, values, worst):
-    printed, lines = [], []
-    results = []
+def figures(mode, folder, loops, values, worst, fallbacks=0):
+    printed, lines, results = [], [], []
     for kind, chain, code, name in loops:
         columns = ["tv", "ia"] + ["av"] * (kind == "dm")
         frequency, vectors = loop_margin.read_table(os.path.join(folder, f"{name}.txt"), columns)
@@ -232,15 +241,13 @@ def figures(mode, folder, loops, values, worst):
 
     if mode == "opamp":
         for kind, _, _, loop, gain in results:
-            prefix = "" if kind == "dm" else "cm_"
             if kind == "dm":
-                printed.append(("a0_db", f"{20 * math.log10(abs(gain[0])):.3f}"))
-                printed.append(("gbw_mhz", f"{loop.ugf / 1e6:.4f}"))
+                printed += [("a0_db", f"{20 * math.log10(abs(gain[0])):.3f}"), ("gbw_mhz", f"{loop.ugf / 1e6:.4f}"),
+                            ("pm_deg", f"{loop.margin_deg:.3f}"), ("dm_returns", f"{loop.returns}")]
             else:
-                printed.append(("cm_ugf_mhz", f"{loop.ugf / 1e6:.4f}"))
-            printed.append((f"{prefix}pm_deg", f"{loop.margin_deg:.3f}"))
-            printed.append((f"{kind}_returns", f"{loop.returns}"))
-        printed.append(("idd_ma", f"{values['op_idd'] * 1e3:.4f}"))
+                printed += [("cm_ugf_mhz", f"{loop.ugf / 1e6:.4f}"), ("cm_pm_deg", f"{loop.margin_deg:.3f}"),
+                            ("cm_returns", f"{loop.returns}")]
+        printed.append(("idd_ma", f"{values['op_idd_code0'] * 1e3:.4f}"))
     else:
         for kind, chain, code, loop, _ in results:
             tag = f"{position(chain)}_code{code}"
@@ -251,7 +258,10 @@ def figures(mode, folder, loops, values, worst):
                    ("ugf_mhz", f"{min(result[3].ugf for result in results) / 1e6:.4f}"),
                    ("returns", f"{sum(result[3].returns for result in results)}")] + printed
         lines.append(f"least margin in the {mode} loop of {position(least[1])} at code {least[2]}")
-    printed.append(("op_cm_mv", f"{worst * 1e3:.3f}"))
+    if fallbacks:
+        lines.append(f"{fallbacks} operating points converged only by the transient fallback; "
+                     "each code's was checked for its output common mode and bias")
+    printed += [("op_cm_mv", f"{worst * 1e3:.3f}"), ("op_fallbacks", f"{fallbacks}")]
     return lines, printed
 
 
@@ -271,12 +281,12 @@ def main(argv):
         cut, moved = netlist_cut.probed(netlist, CELL, nets, settings["spare"])
         fixture = netlist_cut.read_circuit(fixture_path, skip_title=True)
         chains = instances(fixture, netlist, CELL)
-        text, loops = deck(mode, header, cut.text(), fixture_without(fixture, netlist), chains)
+        text, loops, checks = deck(mode, header, cut.text(), fixture_without(fixture, netlist), chains)
         for net, devices in moved.items():
             print(f"cut on {net}: the gates of {', '.join(devices)}")
-        log_text = run(folder, text)
-        values, worst = op_values(log_text, chains, mode)
-        lines, printed = figures(mode, folder, loops, values, worst)
+        log_text, fallbacks = run(folder, text)
+        values, worst = op_values(log_text, checks)
+        lines, printed = figures(mode, folder, loops, values, worst, fallbacks)
     except (BenchError, netlist_cut.CutError, loop_margin.MarginError) as error:
         print(f"error: loop_bench: {error}")
         return 1

@@ -43,7 +43,7 @@ def test_nets_are_named_from_the_top():
 def test_deck_drives_each_probe_and_writes_each_loop():
     netlist, fixture, chains = places()
     cut, _ = netlist_cut.probed(netlist, "lrc_integrator", ["sump", "sumn"])
-    text, loops = loop_bench.deck("dm", "header.spice", cut.text(), loop_bench.fixture_without(fixture, netlist), chains)
+    text, loops, checks = loop_bench.deck("dm", "header.spice", cut.text(), loop_bench.fixture_without(fixture, netlist), chains)
     assert [name for _, _, _, name in loops] == ["loop_dm_int1_code0", "loop_dm_int2_code0",
                                                  "loop_dm_int1_code15", "loop_dm_int2_code15"]
     assert text.count("\nac dec") == 8
@@ -51,30 +51,39 @@ def test_deck_drives_each_probe_and_writes_each_loop():
     assert "alter i.xdut.xint1.itian_sump acmag = 1" in text
     assert "let tv = -(v(xdut.s2p) - v(xdut.s2n))/(v(xdut.xint2.tian_sump) - v(xdut.xint2.tian_sumn))" in text
     assert text.count("wrdata loop_dm_") == 4
+    assert text.count("\nop\n") == 2
+    assert ("op_cm_int2_code15", "cm") in checks
+    assert ("op_ib_int1_code0", "ib") in checks
 
 
 # ----------------------------------------------------------------------------
 # Operating point
 # ----------------------------------------------------------------------------
 
-def test_operating_point_within_limit():
-    _, _, chains = places()
-    values, worst = loop_bench.op_values("op_cm_int1 = 0.012\nop_cm_int2 = -0.031\n", chains, "dm")
+CHECKS = [("op_cm_int1_code0", "cm"), ("op_ib_int1_code0", "ib"), ("op_cm_int2_code0", "cm"), ("op_ib_int2_code0", "ib")]
+
+
+def op_log(cm1=0.012, cm2=-0.031, ib1=0.70, ib2=0.69):
+    return f"op_cm_int1_code0 = {cm1}\nop_ib_int1_code0 = {ib1}\nop_cm_int2_code0 = {cm2}\nop_ib_int2_code0 = {ib2}\n"
+
+
+def test_operating_point_within_limits():
+    values, worst = loop_bench.op_values(op_log(), CHECKS)
     assert worst == pytest.approx(0.031)
+    assert values["op_ib_int2_code0"] == pytest.approx(0.69)
 
 
-def test_latched_integrator_fails():
-    _, _, chains = places()
+@pytest.mark.parametrize("log", [op_log(cm2=-0.45), op_log(cm1=0.2), op_log(ib1=0.01), op_log(ib2=0.05)])
+def test_latched_or_unbiased_integrator_fails(log):
     with pytest.raises(loop_bench.BenchError):
-        loop_bench.op_values("op_cm_int1 = 0.012\nop_cm_int2 = -0.45\n", chains, "dm")
+        loop_bench.op_values(log, CHECKS)
 
 
 def test_missing_or_garbled_operating_point_fails():
-    _, _, chains = places()
     with pytest.raises(loop_bench.BenchError):
-        loop_bench.op_values("op_cm_int1 = 0.012\n", chains, "dm")
+        loop_bench.op_values(op_log().replace("op_ib_int2_code0", "op_ib_int3_code0"), CHECKS)
     with pytest.raises(loop_bench.BenchError):
-        loop_bench.op_values("op_cm_int1 = 0.012\nop_cm_int2 = nothing\n", chains, "dm")
+        loop_bench.op_values(op_log(cm2="nothing"), CHECKS)
 
 
 # ----------------------------------------------------------------------------
@@ -122,3 +131,21 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(loop_bench.BenchError):
         loop_bench.run(str(tmp_path), "title\n.end\n")
+
+
+def test_opamp_figures_name_each_loop(tmp_path):
+    _, _, chains = places()
+    dm = (130e6 / FREQUENCY) * np.exp(-1j * np.radians(115))
+    cm = (15e6 / FREQUENCY) * np.exp(-1j * np.radians(117))
+    gain = 2000 * np.ones_like(dm)
+    write_table(tmp_path / "loop_dm_int1_code0.txt", FREQUENCY, {"tv": dm, "ia": np.ones_like(dm), "av": gain})
+    write_table(tmp_path / "loop_cm_int1_code0.txt", FREQUENCY, {"tv": cm, "ia": np.ones_like(cm)})
+    loops = [("dm", chains[0], 0, "loop_dm_int1_code0"), ("cm", chains[0], 0, "loop_cm_int1_code0")]
+    _, printed = loop_bench.figures("opamp", str(tmp_path), loops, {"op_idd_code0": 6.5e-4}, 0.01)
+    figures = dict(printed)
+    assert float(figures["a0_db"]) == pytest.approx(66.02, abs=0.01)
+    assert float(figures["gbw_mhz"]) == pytest.approx(130.0, rel=1e-3)
+    assert float(figures["pm_deg"]) == pytest.approx(65.0, abs=0.01)
+    assert float(figures["cm_ugf_mhz"]) == pytest.approx(15.0, rel=1e-3)
+    assert float(figures["cm_pm_deg"]) == pytest.approx(63.0, abs=0.01)
+    assert float(figures["idd_ma"]) == pytest.approx(0.65)
