@@ -85,7 +85,7 @@ Vvil   vil0   0      PWL(0 0 {tlate} 0 {tlate+0.3n} {vdd})
 Rvil   vil0   vil1   300
 Xbvil  vil1   0      0      vdd    vdd    vi_late sky130_fd_sc_hd__buf_2
 Xlate  vi_late rep_rst t3   t2     t1     t0     lcap   lth    ibvil  vdd    0  lrc_replica
-Xlcmp  lcap   lth    strobe lout   vdd    0      lrc_comparator
+Xlcmp  lcap   lth    strobe vi_late lout  vdd    0      lrc_comparator
 Xlload lout   0      0      vdd    vdd    ly     sky130_fd_sc_hd__inv_1
 Xbias4 en     e1     e2     e3     ibvil  vdd    0      lrc_bias
 Xl10   e1     e1     0      0      sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
