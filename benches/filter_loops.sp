@@ -9,6 +9,11 @@ lrc_filter fixture: op-amp loops in place, bias from lrc_bias
 
 .include ../cells/lrc_filter.sp
 
+* Dynamic gmin stepping at a factor of 2 a step, and the default solver, as
+* in top_fixture.sp: the filter on lrc_bias at ss_cold lost its operating
+* point with the defaults.
+.option gminfactor=2 sparse
+
 * ----------------------------------------------------------------------------
 * Supplies, common mode and code
 * ----------------------------------------------------------------------------

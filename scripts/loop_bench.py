@@ -10,6 +10,7 @@ import subprocess
 import sys
 
 import loop_margin
+import runlog
 import netlist_cut
 
 CELL      = "lrc_integrator"
@@ -189,7 +190,7 @@ def fixture_without(fixture, netlist):
 # ----------------------------------------------------------------------------
 
 def run(folder, text):
-    """The ngspice log of the deck, and how many operating points took the transient fallback."""
+    """The ngspice log of the deck, which must show no transient fallback of an operating point."""
     deck_path, log_path = os.path.join(folder, "loops.sp"), os.path.join(folder, "loops.log")
     with open(deck_path, "w") as handle:
         handle.write(text)
@@ -208,7 +209,11 @@ def run(folder, text):
     faults = [match.group(0).strip() for match in FAULTS.finditer(log_text)]
     if done.returncode != 0 or faults:
         raise BenchError(f"ngspice exited with {done.returncode}: {faults[0] if faults else 'no message'}; see {log_path}")
-    return log_text, log_text.count("Transient op finished")
+    fallbacks = runlog.operating_point_fallbacks(log_text)
+    if fallbacks:
+        raise BenchError(f"an operating point fell back to ngspice's transient operating point "
+                         f"(line {fallbacks[0]} of {log_path})")
+    return log_text, 0
 
 
 def op_values(log_text, checks):
