@@ -14,7 +14,7 @@ CELL_SPICE := $(KIT_LIB)/spice/sky130_fd_sc_hd.spice
 
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
-.PHONY: all logic-views typ corners mc test pytest signoff pending core model logic datasheet clean
+.PHONY: all logic-views typ corners mc boundary test pytest signoff pending core model logic datasheet clean
 
 all: logic-views
 
@@ -65,6 +65,30 @@ corners: logic-views
 
 mc: logic-views
 	$(SIGNOFF) sim $(CONFIG) cal --corner ss_cold --samples 40 -j $(CORES)
+
+# ----------------------------------------------------------------------------
+# Mismatch at the slow code 1/2 boundary
+# ----------------------------------------------------------------------------
+# The temperature is row f3db_ss_mid's own. signoff sim judges every cal row
+# at ss_hot here, where code_near_15 cannot hold, so its exit status is
+# ignored and the target passes on the verdicts of the two rows it runs for:
+# mc_yield over the 8 samples and f3db_ss_mid on the nominal run.
+
+BOUNDARY_TEMP  = $(shell $(PYTHON) -c 'import tomllib; rows = tomllib.load(open("$(CONFIG)", "rb"))["spec"]; print(*[row["at"]["temp"][0] for row in rows if row["name"] == "f3db_ss_mid"])')
+BOUNDARY_OUT   = build/boundary
+
+boundary: logic-views
+	@test -n "$(BOUNDARY_TEMP)" || { echo "error: row f3db_ss_mid has no temperature"; exit 1; }
+	-$(SIGNOFF) sim $(CONFIG) cal --corner ss_hot --at temp=$(BOUNDARY_TEMP) --samples 8 \
+	  -j $(CORES) --out $(BOUNDARY_OUT) > $(BOUNDARY_OUT).log 2>&1
+	@cat $(BOUNDARY_OUT).log
+	@for run in $(BOUNDARY_OUT)/spec/cal/*/; do \
+	  printf '%-40s' "$$(basename $$run)"; \
+	  awk '$$2 == "=" && $$1 ~ /^(code|f3db_mhz|ripple_db|pass)$$/ { printf " %s=%.5g", $$1, $$3 }' $$run/run.log; \
+	  awk '$$1 == "op_fallbacks" { printf " op_fallbacks=%s", $$3 }' $$run/post.log; echo; \
+	done
+	@grep -q '^row mc_yield, met' $(BOUNDARY_OUT).log && grep -q '^row f3db_ss_mid, met' $(BOUNDARY_OUT).log \
+	  || { echo "error: a sample or the nominal run at the boundary missed, or did not run"; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
