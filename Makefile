@@ -68,7 +68,7 @@ mc: logic-views
 
 # Block benches at crossed corners, recorded in doc/design_notes.rst
 crossed: logic-views
-	$(SIGNOFF) sim benches/crossed.toml cal powerup bank comparator replica vi_loop \
+	$(SIGNOFF) sim benches/crossed.toml cal powerup bank comparator replica vi_loop dm_loop cm_loop \
 	  --samples 0 -j $(CORES) --out build/crossed
 
 # ----------------------------------------------------------------------------

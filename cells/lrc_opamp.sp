@@ -34,7 +34,7 @@ xrcs   stack  tail   vss   sky130_fd_pr__res_high_po w=0.35 l=30                
 * ----------------------------------------------------------------------------
 * Input stage
 * ----------------------------------------------------------------------------
-xmt    tail   ib     vss   vss  sky130_fd_pr__nfet_01v8     w=100 l=1  nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 $ 125 uA, 25 units, 5 uA of it for the stack
+xmt    tail   ib     vss   vss  sky130_fd_pr__nfet_01v8     w=96  l=1  nf=8  ad=13.92 as=17.4 pd=98.32 ps=122.9 $ 120 uA, 24 units, 5 uA of it for the stack
 xm1    casp   inp    tail  vss  sky130_fd_pr__nfet_01v8_lvt w=64 l=1   nf=8  ad=9.28 as=11.6 pd=66.32 ps=82.9   $ weak inversion for gm and matching
 xm2    casn   inn    tail  vss  sky130_fd_pr__nfet_01v8_lvt w=64 l=1   nf=8  ad=9.28 as=11.6 pd=66.32 ps=82.9   $ lvt leaves the tail its vdsat at vcm 0.81 V
 xm3    firstp ncas   casp  vss  sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=4  ad=4.64 as=6.96 pd=33.16 ps=49.74  $ cascode for A0 into the 3.6 kOhm load

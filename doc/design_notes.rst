@@ -171,8 +171,8 @@ its fix. Figures name the run that made them. Every figure here comes from the s
        rises; trtol = 1, 2 or 3, reltol = 1e-4, chgtol = 1e-16, or a clock source with a corner
        every 0.1 ns through each edge all give the RTL's timing (vi_en at 1.376 us, cal_done at
        2.376 us); gear integration and chgtol = 1e-15 do not.
-     - ``.option trtol=1`` in top_fixture.sp, which every whole-circuit bench includes. It keeps
-       the most margin of those that worked, at about 15 % more time than trtol = 3 (section 2).
+     - ``.option trtol=1`` in every deck that runs the kit-cell view of the logic. It keeps the
+       most margin of those that worked, at about 15 % more time than trtol = 3 (section 2).
        With it and the change below, the startup bench at tt gives 46 cycles, equal power-up and
        settled codes (6) and 0.11 us of bias settling (schematic run).
    * - At ff_hot, with the flops fixed, the search found code 11 and the corner was 4.21 MHz,
@@ -181,65 +181,148 @@ its fix. Figures name the run that made them. Every figure here comes from the s
        the comparator was still deciding. The second trial (code 12) had vcap 23 mV above vth at
        the strobe and was decided low. The plan resets the replica in the first cycle of a trial,
        not in the decide cycle, and the replica bench drives it so.
-     - rep_rst stays low through the decide cycle and rises in the next one (rtl/lrc_cal.sv).
+     - rep_rst stays low through the decide cycle and rises in the next one (rtl/lrc_search.sv).
        The cal bench at ff_hot then finds code 12, 4.05 MHz, 0.54 dB of ripple (schematic run).
    * - Mismatch samples of the cal bench at ss_cold fell back to ngspice's transient operating
        point and ran past 25 minutes, where the nominal corner takes about 5.
      - gmin and source stepping failed. The free plates of the off replica units float at DC.
      - A 1 TOhm shunt on every node (rshunt) in the whole-circuit benches. Sample 2 then ran in
-       about 8 minutes, beside six other runs, and found code 2 (4.00 MHz).
+       about 8 minutes, beside six other runs, and found code 2 (4.00 MHz). This was replaced by
+       the three fixes below, and the shunt is gone.
+   * - With the logic as RTL, the operating points of 13 of the first 20 mismatch samples at
+       ss_cold still fell back to the transient, most of them in the AC run's operating point.
+     - KLU with the 1 TOhm shunt failed where the default solver converged by gmin stepping
+       (sample 1). Without the shunt 10 of 20 still fell back with KLU, and with the default
+       solver 4 of 40 did. Cutting pieces out of the deck showed the filter on lrc_bias as the
+       hard part, and the filter on ideal bias sources converged.
+     - The RTL-view decks use the default solver (``.option sparse``) and a dynamic gmin
+       stepping factor of 2 (top_fixture.sp). Neither was enough alone (6 of 40 fell back at a
+       factor of 2, 2 of 10 at a factor of 3, and node sets at vcm on the filter only moved the
+       failures to other samples). The bias start-up's pull-up was the cause: XS1 grew from
+       l = 20 (0.7 uA at ss_cold) to l = 4 (3.6 uA at ss_cold, XS2 five times wider). The ten
+       samples that had failed in any of these runs then converged, and in the 40-sample run
+       (``signoff sim signoff/limner-rc.toml cal --corner ss_cold --samples 40``) every
+       operating point converged without the fallback. The bias currents are unchanged to five
+       digits at the five corners (bias alone).
+   * - At the AC run's operating point the supply current was 5.4 % above the end of the
+       transient at ff_hot (powerup bench), and 1 to 2 % at the other corners.
+     - The comparator's SR latch holds through every reset phase of the StrongARM, so at DC it
+       has two states and the operating point found it half way (q at 1.0 V at ff_hot), with
+       crowbar current in its gates and output driver.
+     - While the replica is idle (vi_en low) q is held low, so the comparator has one DC
+       solution and cmp is low. The operating point then agrees with the transient within
+       1e-4 % (powerup bench at tt and ff_hot).
+   * - With vcm arriving 2 us after en at the end of the supply ramp, all three integrators at
+       ss_cold stayed latched with their outputs at 0.08 to 0.25 V, the tails at 2 mV and the
+       supply current 49 % below the operating point (powerup bench). This is the state that
+       the first cut's 0.90 mA operating point pointed to.
+     - With vcm and the inputs at ground, the summing nodes pull the pair's tail into triode.
+       The CMFB then turns the first-stage loads off as well, and the first-stage outputs settle
+       where the starved pair and the weak loads balance, about 0.1 V above their normal level,
+       which leaves the output stage short of current.
+     - A fixed 1.25 uA sink on each first-stage output (lrc_opamp, xmkp and xmkn) pulls it low
+       whenever the pair is starved. The filter then leaves the state by itself at the five
+       corners, from vcm late and from outputs and summing nodes started at 50 mV (powerup
+       bench, rows powerup_cm and powerup_idd). In normal operation the CMFB adds the sink to
+       the loads, which raises the output common mode by about 7 mV (24 mV above vcm at
+       ss_cold, 49 mV at ss_hot).
+   * - The startup bench without a step limit ran for over 20 minutes in the supply ramp alone
+       at ss_cold.
+     - The kit flops' internal nodes follow the rising supply, and the steps grew and failed
+       there.
+     - The 2 ns step limit stays. The ramp then takes 4970 time points and 86 s, and the clock
+       starts at the end of the ramp, not 1 us before it.
 
-2. Run time of the calibration bench
-====================================
+2. Run time
+===========
 
-A cal run at ss_cold must stay under 60 s on one core, so that the 45 cal runs of a sign-off fit
-the CI time. It does not. The first three attempts were measured on the logic alone (the kit
-cells of lrc_cal, 0.6 us of transient, one ngspice run at tt); the later rows name their runs.
+The corner and mismatch runs of the calibration and the two-tone benches run the search logic as
+RTL through ngspice's d_cosim, with the analog blocks and the logic's boundary at transistor
+level (cells/lrc_search_rtl.sp). The kit-cell netlist of the same RTL runs in the startup bench at
+every corner, in the idle bench at tt, and in the cosim bench at tt beside the RTL view. The
+table gives the CPU time of single runs, each from ``signoff sim signoff/limner-rc.toml BENCH
+--corner C --samples 0`` on the schematic, with other runs sharing the machine.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 30 30
 
-   * - Attempt
-     - Run
+   * - Run
+     - CPU time
      - Result
-   * - 1. KLU in place of the sparse solver
-     - logic alone
-     - 33 s to 21 s of transient
-   * - 2. 1 ns clock edges in place of 0.3 ns
-     - logic alone
-     - 21 s to 18 s of transient
-   * - 3. Looser trtol, abstol and vntol, gear integration, device bypass off
-     - logic alone
-     - no gain, and gear lost counts
-   * - The 2 ns step limit that keeps the flops' counts
-     - logic alone, 3 us
-     - 70 s to 106 s of transient
-   * - Whole cal bench at ss_cold, before trtol = 1
-     - ``signoff sim signoff/limner-rc.toml cal --corner ss_cold --samples 0``, two runs at once
-     - about 280 s of CPU a run (9 min 17 s for two), code 2, 3.99 MHz
-   * - trtol = 1, which keeps the flops' edges (section 1.4)
-     - logic alone at ff_hot, 2.75 us, ten runs at once
-     - 261 s of CPU. trtol = 3 (225 s) and chgtol = 1e-16 (239 s) also keep the RTL's timing;
-       chgtol = 1e-15 (196 s) loses counts. In runs without the kit's start-up lines a step
-       limit of 5 ns or 10 ns in place of 2 ns changed the time by under 8 %: the time points
-       sit on the clock edges.
-   * - Whole cal bench at ss_cold, with trtol = 1
-     - ``signoff sim signoff/limner-rc.toml cal --corner ss_cold --samples 0``, eight runs at once
-     - 9 min 19 s of CPU, of which about 50 s is the transient operating point that ngspice
-       falls back to when gmin and source stepping fail; code 2, 3.995 MHz
+   * - cal, RTL view, tt
+     - 27 s (55 s for the two runs of the bench)
+     - code 6, 4.038 MHz
+   * - cal, RTL view, ss_cold
+     - 26 s (51 s for two); 41 s a run on average over the 42 runs of the 40-sample run on 4
+       cores beside three other jobs
+     - code 2, 3.995 MHz
+   * - cal, kit-cell view, ss_cold, before the RTL view (commit d995faa)
+     - 9 min 19 s
+     - code 2, 3.995 MHz
+   * - startup, kit-cell view, ss_cold, clock from the end of the ramp, 2 ns step
+     - 6 min 46 s
+     - 46 cycles, codes 2 and 2, 0.15 us
+   * - startup, kit-cell view, tt, before (commit d995faa)
+     - 16 min
+     - 46 cycles
+   * - idle, kit-cell view, tt, 12 clocked cycles with the logic idle
+     - 46 s
+     - 2.02 mA
+   * - cosim, both views, tt
+     - 3 min 36 s
+     - codes 6 and 6, windows 49.928 and 49.923 ns
 
-The cost is in the kit-cell logic. The logic alone at ff_hot takes about 230 s of the run; its
-1100 BSIM4 devices switch at every clock edge, and each edge takes about 15 time points. The
-operating point at ss_cold fails gmin and source stepping (also with itl1 = 1000, gminsteps = 100
-or a node set on the comparator's latch) and converges in the transient fallback; a node shunt of
-10 GOhm in place of 1 TOhm converged it once and 1 GOhm did not. In the clean-clone run of
-commit c5431cf, mismatch samples 8, 14, 16 and 20 sat in the transient operating point for over
-40 minutes each with 1 TOhm; the same operating point of sample 14 took 75 s with 10 GOhm. With
-10 GOhm, though, the AC operating point of the nominal ss_cold run settled at 0.90 mA against
-1.39 mA at the end of the transient (clean-clone run of commit 705fb6b), so a leak of 0.1 nA a
-volt is enough to move the start-up of the bias at -40 C. The shunt is back at 1 TOhm, the cal
-bench stops a run at 30 minutes, and row mc_yield is pending. The start-up's weak node at ss_cold
-is an open design item.
-The target is not met. The way left open is a smaller lrc_cal: fewer flops and gates switching
-at each edge.
+The target of 90 s for a cal run at ss_cold on one core is met. The attempts that preceded the
+RTL view (KLU, 1 ns clock edges, looser tolerances, trtol) are in the history of this file; the
+kit-cell logic alone took about 230 s of each cal run.
+
+3. Calibration over temperature
+===============================
+
+The slow process crosses the code 1/2 boundary between its two corners, and the fast process
+crosses 14/13 and 13/12. At a boundary the quantisation alone is half an LSB (3.2 % at code 1),
+so the other errors must sit evenly about it. The sweeps ran the cal bench (schematic, RTL view)
+on the ss_hot and ff_hot corners' process and supply with ``--at temp=...``.
+
+With the replica's fixed part half a unit below the scaled filter bank, the slow process sat
+about 1.07 % low on both sides of its boundary, which lay between 49.5 C (code 2, 3.838 MHz,
+-4.05 %) and 51 C (code 1, 4.076 MHz, +1.9 %). The fast boundaries lay at -3 to 1 C (+2.43 %
+worst) and 63 to 66 C.
+
+A change of the Vth/Vref ratio moves every boundary by the same share and balances the slow and
+fast worst cases at about 3.2 %. A change of the replica's fixed part moves a boundary by its
+share of the replica's capacitance at that code, 0.9 % at code 2 and 0.55 % at code 13, and
+balances them at about 3.0 %. The trim unit XCT of the replica bank therefore grew from 6.52 um
+to 7.74 um, 0.15 unit, so the fixed part is now 0.35 unit below the scaled filter bank (14.66
+units at tt with the vcap load, replica bench). A first try at 7.84 um overshot to -2.99 % and
++3.18 %.
+
+The table gives the corner on both sides of each boundary after the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - Process and boundary
+     - Temperature
+     - Lower code side
+     - Higher code side
+   * - slow, code 1/2
+     - 31 to 32 C
+     - code 1 at 32 C, 4.117 MHz (+2.92 %)
+     - code 2 at 31 C, 3.875 MHz (-3.11 %)
+   * - fast, code 13/14
+     - -17.5 to -15 C
+     - code 13 at -15 C, 4.111 MHz (+2.78 %)
+     - code 14 at -17.5 C, 3.972 MHz (-0.70 %)
+   * - fast, code 12/13
+     - 55 to 57.5 C
+     - code 12 at 57.5 C, 4.117 MHz (+2.92 %)
+     - code 13 at 55 C, 3.974 MHz (-0.64 %)
+
+Near a boundary the decision is uncertain over about 1.5 C (about 0.07 % of RC): with the first
+try, 27 C found code 1 and 28.5 C code 2. Row f3db_ss_mid runs the slow process at 31 C, the
+side with the larger error. ``make boundary`` runs 8 mismatch samples there (the first 8 seeds
+of mc_yield). Its one run found code 2 in six samples (3.873 to 3.885 MHz) and code 1 in two
+(4.117 and 4.119 MHz), every ripple between 0.65 and 0.76 dB, and all 8 passed.

@@ -38,7 +38,8 @@ named where the covering run does not exist yet.
      - lrc_cal synchronises en and holds every request until en has been high for 32 cycles. The
        V/I loop is enabled 8 cycles before the hold ends.
      - startup bench from a 10 us supply ramp (own rows powerup_cycles and powerup_code; 46
-       cycles in the schematic runs at the five corners). The logic bench is a later step.
+       cycles in the schematic runs at the five corners). logic_tb raises a request before en
+       (row logic_bench).
    * - R3
      - Off bank units hanging on an op-amp node load INT3 with 6.4 pF at code 0, or raise the
        ripple at ss_hot.
@@ -81,7 +82,8 @@ named where the covering run does not exist yet.
      - CI time
      - The cal bench starts from a settled operating point and stops after cal_done. The
        power-up sequence runs in the startup bench alone.
-     - CPU time of the cal run at ss_cold, recorded in ``doc/design_notes.rst``.
+     - CPU time of the cal run at ss_cold, and CI's wall and CPU time, recorded in
+       ``doc/design_notes.rst``.
 
 2. Findings of the second review
 ================================
@@ -114,7 +116,8 @@ design as it stands, and the table below gives its outcome.
      - breaks f3db after standby
      - en low aborts any search and clears cal_done. en returning with cal_en high requests a new
        search.
-     - The logic bench with both sequences is a later step.
+     - logic_tb drops en in a search and after cal_done, each returning with cal_en high (row
+       logic_bench).
    * - S3
      - A slow part between the simulated temperatures sits on a code boundary, where half an LSB
        of quantisation is 3.1 % and the corner budget exceeds 5 %.
@@ -130,3 +133,120 @@ design as it stands, and the table below gives its outcome.
        f3db_err_pct the absolute relative error.
      - The cosim and model benches are a later step. Their measurement tests will use unequal
        values in both orders.
+
+3. Findings on the first cut
+============================
+
+The first cut, every block at transistor level with the logic as kit cells, was reviewed by
+reading it and with short runs. The table below keeps each fault that was shown and the row or
+run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A request that arrives while the hold count is 23 to 30 raised vi_en at once, and the
+       search started with the V/I loop on for only 1 to 7 cycles. The MSB trial then got up to
+       30 % too much charge, and the code came out near 8 with cal_done high.
+     - breaks f3db after a legal request
+     - A request that finds the count past the settle point with vi_en low rewinds it, so every
+       search starts with the loop on for at least 8 cycles. A late request now ends 48 to 55
+       cycles after en.
+     - logic_tb with a request at every count from 20 to 31 (row logic_bench; 11 failures on the
+       old RTL, 0 now). The replica bench's late-enable case prints the first window's charge
+       error with vi_en 100 ns before it (-59 % at tt, +28 % at ff_cold).
+   * - C2
+     - The loop, noise and offset benches drove the op-amps from ideal 10 uA sources (146 % of
+       lrc_bias at ss_cold), read the margin at the last crossing only, and retyped the ladder
+       and the integrator.
+     - pm_dm, pm_cm and noise could pass while the circuit had less
+     - Every row bench takes its bias from lrc_bias with en high. dm_loop and cm_loop cut a Tian
+       probe into the product netlist of lrc_integrator as signoff hands it over, schematic or
+       extracted. The margin is the least over every 0 dB crossing, and a return above 0 dB is
+       counted.
+     - dm_loop, cm_loop, vi_loop, noise and offset at every corner (rows pm_dm, pm_cm, pm_vi,
+       noise, offset).
+   * - C3
+     - With a 10 GOhm shunt the AC operating point at ss_cold drew 0.90 mA against 1.39 mA. No
+       bench raised vcm late.
+     - a filter that never starts in the field
+     - With vcm after en all three integrators stayed latched with their outputs near ground.
+       A 1.25 uA sink on each first-stage output lets the op-amp leave that state. The
+       comparator's SR latch, which sat half way at DC, is cleared while the replica is idle.
+       The bias start-up's pull-up is stronger, so every operating point converges by gmin
+       stepping.
+     - powerup bench at every corner, from vcm 2 us after en and from outputs and summing nodes
+       at 50 mV (own rows powerup_cm and powerup_idd). Every whole-circuit run fails if an
+       operating point fell back to a transient (scripts/runlog.py).
+   * - C4
+     - The slow process crosses the code 1/2 boundary between its corners, where the corner
+       reached about -4.9 % with 2 sigma of mismatch.
+     - f3db margin under 1 % on slow parts
+     - The boundary was found by a sweep (49.5 to 51 C) and centred by 0.15 unit more in the
+       replica's fixed part, which puts it at 31 to 32 C with -3.11 % and +2.92 %.
+     - own row f3db_ss_mid at 31 C; ``make boundary``, 8 mismatch samples there, recorded in
+       ``doc/design_notes.rst``.
+   * - C5
+     - The bank's p-well junction was a linear capacitor, with a note that the kit's diode
+       leaked, which came from an area given in m2.
+     - the well junction is not the kit's device
+     - The kit's pw2dn diode with its area in um2.
+     - bank bench and cal at every corner with the diode in place.
+
+4. Findings on the revised plan
+===============================
+
+Moving the corner and mismatch runs onto the RTL view changed the architecture, and the revised
+plan was reviewed once more. The table below keeps its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - d_cosim holds its outputs at zero in every operating point, so an override mux in the RTL
+       would leave every AC run at code 0, and after a reset the tone run could stay there too.
+     - breaks every cal row and im3
+     - The override mux is four kit mux2 cells in lrc_top, in both views, and the RTL view
+       exports only the found code.
+     - cal and im3 read code3..0 at the operating point of the AC and tone runs and fail unless
+       they equal the held code.
+   * - D2
+     - Near the slow boundary the margin was 0.2 %, and whole codes hide a window difference of
+       up to 1.6 ns between the views.
+     - f3db on slow parts between the corners
+     - The boundary is centred (C4). rep_rst and strobe leave through equal bridges and equal
+       kit buffers.
+     - cosim bench at tt (rows cosim_code and own row cosim_window, 0.009 ns against 0.05).
+   * - D4
+     - vlnggen exits 0 whatever Verilator or the link did, so a stale or missing library would
+       run every whole-circuit bench with the logic's outputs at zero.
+     - a broken logic model judged as a circuit failure
+     - ``make`` removes the old library, fails on any Verilator error or a missing library, and
+       checks its entry point. Every RTL-view deck fails if vi_en never rose.
+     - ``make logic-views``; cal and im3 at every corner.
+   * - D5
+     - A cal run with the kit-cell logic cost 7.5 to 9 CPU minutes, and CI needed about 684 CPU
+       minutes.
+     - CI's hard limit on a 2-core machine
+     - The RTL view runs the corner and mismatch runs, the startup bench starts its clock at the
+       end of the ramp, and the idle bench runs 12 cycles with the logic idle.
+     - the CPU figures in ``doc/design_notes.rst`` section 2 and CI's recorded time.
+
+5. Crossed corners
+==================
+
+The locked corners pair the slow process with the low supply and the high resistor and
+capacitor skew. Each block's shortest bench and the whole calibration also ran once at corners
+that cross them, recorded in ``doc/design_notes.rst`` section 4 (``make crossed``).
