@@ -27,16 +27,23 @@ xbit1 sum out x1 b1 vcm vdd vss lrc_bank_switch scale=2 fingers=4
 xbit2 sum out x2 b2 vcm vdd vss lrc_bank_switch scale=4 fingers=8
 xbit3 sum out x3 b3 vcm vdd vss lrc_bank_switch scale=8 fingers=16
 
-* isolated p-well of the switches, deep n-well on vdd
-* The kit's pw2dn diode model leaks tens of uA at any bias, so the reverse
-* biased junction is kept as its capacitance alone (600 um2, 100 um).
-cdnw  vcm vdd 200f                                                   $ 0.38 fF/um2 and 0.37 fF/um at 0.9 V reverse
-
-* estimated loads
-cbp   out vss 100f                                                   $ 30 bottom plates, 12.4 aF/um2 and 41 aF/um of metal3
-cws   sum vss 10f                                                    $ wire, summing-node side
-cwo   out vss 10f                                                    $ wire, output side
+* The switches' isolated p-well (on vcm) meets the deep n-well (on vdd) in a
+* pw2dn junction. Magic extracts no device for that junction, so the drawn
+* integrator's well is the lrc_bank_well beside each integrator in lrc_filter.
 .ends lrc_bank
+
+* ----------------------------------------------------------------------------
+* Isolated p-well of the integrator's bank switches
+* ----------------------------------------------------------------------------
+*
+* The kit's diode takes its area in um2 and its perimeter in um. Both are the
+* drawn well's, as layout/lrc_integrator.py prints them, and give about
+* 0.72 pF at 0.9 V reverse (tt) with no measurable reverse current. An area
+* given in m2 is what once made this diode appear to leak tens of uA.
+
+.subckt lrc_bank_well vcm vdd
+xdw   vcm vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=2218.5 perim=324.5   $ 147.16 x 15.07 um, both sides' switches
+.ends lrc_bank_well
 
 * ----------------------------------------------------------------------------
 * Coupling bank, one side
@@ -61,12 +68,17 @@ xbit1 sum out x1 b1 vcm vdd vss lrc_bank_switch scale=0.25 fingers=1
 xbit2 sum out x2 b2 vcm vdd vss lrc_bank_switch scale=0.5 fingers=1
 xbit3 sum out x3 b3 vcm vdd vss lrc_bank_switch scale=1 fingers=2
 
-cdnw  vcm vdd 50f                                                    $ p-well to deep n-well, 150 um2 and 50 um
+* isolated p-well, estimated
+xdw   vcm vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=150 perim=50
 
 * estimated loads
 cbp   out vss 30f                                                    $ 30 bottom plates
 cws   sum vss 5f                                                     $ wire
 cwo   out vss 5f                                                     $ wire
+cwx0  x0  vss 2f                                                     $ switch nodes
+cwx1  x1  vss 2f
+cwx2  x2  vss 2f
+cwx3  x3  vss 2f
 .ends lrc_bankc
 
 * ----------------------------------------------------------------------------
@@ -99,7 +111,4 @@ xcn   x    bn   out vcm sky130_fd_pr__nfet_01v8 w={max(0.42, 0.5*scale)} l=0.15
 xcp   x    bp   out vdd sky130_fd_pr__pfet_01v8 w={max(0.42, scale)} l=0.15
 +     ad={max(0.42, scale)*0.29} as={max(0.42, scale)*0.29}
 +     pd={2*(max(0.42, scale)+0.29)} ps={2*(max(0.42, scale)+0.29)}
-
-* estimated loads
-cwx   x    vss {2f*max(1, scale)}                                    $ wire, switch node
 .ends lrc_bank_switch

@@ -25,12 +25,4 @@ xm2    ref    vcm    srcr vss  sky130_fd_pr__nfet_01v8_lvt w=8  l=1 nf=1 ad=2.32
 xm3    cmc    cmc    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ half the first-stage load
 xm4    ref    ref    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-cws    sense  vss 5f
-cwts   srcs   vss 3f
-cwtr   srcr   vss 3f
-cwr    ref    vss 3f
-
 .ends lrc_cmfb

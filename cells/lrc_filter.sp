@@ -22,6 +22,11 @@ xint1  s1p s1n o1p  o1n  b3 b2 b1 b0 vcm ib1 vdd vss lrc_integrator
 xint2  s2p s2n o2p  o2n  b3 b2 b1 b0 vcm ib2 vdd vss lrc_integrator
 xint3  s3p s3n outp outn b3 b2 b1 b0 vcm ib3 vdd vss lrc_integrator
 
+* bank switch wells of the three integrators, which Magic does not extract
+xwell1 vcm vdd lrc_bank_well
+xwell2 vcm vdd lrc_bank_well
+xwell3 vcm vdd lrc_bank_well
+
 * ----------------------------------------------------------------------------
 * Into int1
 * ----------------------------------------------------------------------------

@@ -19,12 +19,4 @@ xrcn   sumn   leadn  vss   sky130_fd_pr__res_high_po w=5.73 l=2.24
 xbankp leadp  outn   b3 b2 b1 b0  vcm  vdd  vss                  lrc_bank
 xbankn leadn  outp   b3 b2 b1 b0  vcm  vdd  vss                  lrc_bank
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-cwsp   sump   vss 5f
-cwsn   sumn   vss 5f
-cwop   outp   vss 20f    $ op-amp to bank and to the next stage
-cwon   outn   vss 20f
-
 .ends lrc_integrator

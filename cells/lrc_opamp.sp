@@ -61,19 +61,4 @@ xrzn   firstn zn     vss   sky130_fd_pr__res_high_po w=1.41 l=4.5
 xccp   zp     outp         sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                                 $ 0.81 pF, bottom plate on the output
 xccn   zn     outn         sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-cwfp   firstp vss 5f
-cwfn   firstn vss 5f
-cwcp   casp   vss 3f
-cwcn   casn   vss 3f
-cwt    tail   vss 5f
-cwop   outp   vss 15f    $ wire and Miller bottom plate
-cwon   outn   vss 15f
-cwsp   sinkp  vss 3f
-cwsn   sinkn  vss 3f
-cwc    cmc    vss 3f
-cwn    ncas   vss 3f
-
 .ends lrc_opamp
