@@ -11,6 +11,8 @@ lrc_integrator testbench: common-mode loop gain of each op-amp in place
 * so each pair of runs sees the common-mode loop alone. The code bits are one
 * source, stepped from 0 to 15 between the pairs of runs.
 
+.include ../cells/lrc_opamp.sp
+.include ../cells/lrc_cmfb.sp
 .include ../cells/lrc_bank.sp
 
 * ----------------------------------------------------------------------------

@@ -42,7 +42,7 @@ xbit3 sum out x3 b3 vcm vdd vss lrc_bank_switch scale=8 fingers=16
 * given in m2 is what once made this diode appear to leak tens of uA.
 
 .subckt lrc_bank_well vcm vdd
-xdw   vcm vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=2218.5 perim=324.5   $ 147.16 x 15.07 um, both sides' switches
+xdw   vcm vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=2328.9 perim=326.0   $ 147.16 x 15.82 um, both sides' switches
 .ends lrc_bank_well
 
 * ----------------------------------------------------------------------------

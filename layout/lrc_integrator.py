@@ -289,12 +289,35 @@ def mos_group(d, x0, y0, kind, width, length, left, fingers, devices, top, botto
         d.box("lvtn", left_edge - 0.25, y0 - 0.25, right_edge + 0.25, y0 + width + 0.25)
 
     # sources and drains
-    for x, net in zip(xs, regions):
-        middle = column(d, x, y0, y0 + width)
-        pins.append(Pin(net, x, middle))
+    top_y, bottom_y = snap(y0 + width + BAR_GAP + BAR / 2), snap(y0 - BAR_GAP - BAR / 2)
+    stub_left, stub_right = snap(left_edge - 0.8), snap(right_edge + 0.8)
+    middles = [column(d, x, y0, y0 + width) for x in xs]
+    if bottom:
+        pins += [Pin(net, x, middle) for x, net, middle in zip(xs, regions, middles)]
+    else:
+        # Combs, so that neighbouring regions of two nets do not run side by
+        # side up to the channel: the commonest net joins in metal1 below the
+        # diffusion, and a lone other net in metal2 above the gate bar.
+        counts = {net: regions.count(net) for net in regions}
+        common = max(counts, key=lambda net: (counts[net], quiet(net)))
+        for x, net, middle in zip(xs, regions, middles):
+            if net == common:
+                d.box("m1", x - 0.145, bottom_y - 0.145, x + 0.145, middle)
+        d.box("m1", xs[regions.index(common)] - 0.145, bottom_y - 0.145, stub_right + 0.16, bottom_y + 0.145)
+        via1_pad(d, stub_right, bottom_y)
+        pins.append(Pin(common, stub_right, bottom_y))
+        others = [(x, net, middle) for x, net, middle in zip(xs, regions, middles) if net != common]
+        if len({net for _, net, _ in others}) == 1:
+            comb_y = snap(top_y + 0.75)
+            for x, net, middle in others:
+                via1_pad(d, x, middle)
+                d.box("m2", x - STUB / 2, middle, x + STUB / 2, comb_y)
+            d.box("m2", others[0][0] - STUB / 2, comb_y - STUB / 2, others[-1][0] + STUB / 2, comb_y + STUB / 2)
+            pins.append(Pin(others[0][1], others[len(others) // 2][0], comb_y, "m2"))
+        else:
+            pins += [Pin(net, x, middle) for x, net, middle in others]
 
     # gates, bars and ties
-    top_y, bottom_y = snap(y0 + width + BAR_GAP + BAR / 2), snap(y0 - BAR_GAP - BAR / 2)
     spans, contacted, bridges = {}, {"top": [], "bottom": []}, {}
     for side, net in (("top", top), ("bottom", bottom)):
         chosen = [n for n, (_, gate) in enumerate(plan) if net and gate == net and plan[n][0] != "dummy"]
@@ -348,7 +371,6 @@ def mos_group(d, x0, y0, kind, width, length, left, fingers, devices, top, botto
         for low, high in joined:
             d.box("li", low, y - 0.085, high, y + 0.085)
 
-    stub_left, stub_right = snap(left_edge - 0.8), snap(right_edge + 0.8)
     for side, (first, last, net) in spans.items():
         y = top_y if side == "top" else bottom_y
         contacts = [gates[n] for n in range(first, last + 1) if plan[n][1] == net and plan[n][0] != "dummy"]
@@ -492,20 +514,21 @@ def mim_row(d, x0, y0, entries, gap=4.0):
 # Each side's 30 units fill six columns of five, point-symmetric about the
 # array centre: F is the fixed part, digits are bits. The sides' columns
 # interleave as p n n p p n n p p n n p, so both have the same centroid, and a
-# ring of dummy units surrounds them.
+# ring of dummy units surrounds them. A column holds two nets at most, whose
+# metal4 tracks run down the gaps beside it and never over a plate.
 
-BANK_GRID = ["FF3FF",          # local column 0, rows 0 to 4
-             "32323",
-             "F10FF",
-             "FFF1F",
-             "32323",
-             "FF3FF"]
+BANK_GRID = ["FF1FF",          # local column 0, rows 0 to 4
+             "F2F2F",
+             "33033",
+             "33F33",
+             "F2F2F",
+             "FF1FF"]
 SIDE_COLUMNS = {"xbankp": [0, 3, 4, 7, 8, 11], "xbankn": [1, 2, 5, 6, 9, 10]}
 
 UNIT_ENCLOSURE = 0.3     # metal3 plate past capm
-UNIT_GAP_X     = 1.2     # plate to plate, so capm keeps 1.5 um from the next plate
+UNIT_GAP_X     = 4.4     # plate to plate, two metal4 tracks between
 UNIT_GAP_Y     = 1.2
-M5_OFFSETS     = [-3.3, 0.0, 3.3]
+TRACK_INSET    = 1.3     # plate edge to the centre of a gap track
 
 
 def check_bank_grid():
@@ -516,6 +539,9 @@ def check_bank_grid():
     wanted = {"F": BANK_FIXED} | {str(bit): units for bit, units in enumerate(BANK_BITS)}
     if counts != wanted:
         raise ValueError(f"the bank grid holds {counts}, not {wanted}")
+    for n, column in enumerate(BANK_GRID):
+        if len(set(column)) > 2:
+            raise ValueError(f"bank grid column {n} holds more than two nets")
 
 
 def unit_net(bank, unit):
@@ -523,7 +549,7 @@ def unit_net(bank, unit):
 
 
 def bank_array(d, x0, y0):
-    """The MIM array. Returns the top-plate pins (metal5, downwards) and the plate pins (metal4, upwards)."""
+    """The MIM array. Returns the top-plate pins (metal4, downwards) and the plate pins (metal4, upwards)."""
     check_bank_grid()
     unit = BANK_UNIT
     plate = unit + 2 * UNIT_ENCLOSURE
@@ -543,28 +569,31 @@ def bank_array(d, x0, y0):
         ys = [snap(y0 + r * pitch_y + pitch_y / 2) for r in range(rows)]
         top_tie = ys[-1] + unit / 2 + UNIT_GAP_Y / 2
         d.box("m3", cx - plate / 2, ys[0] - unit / 2 - UNIT_ENCLOSURE, cx + plate / 2, top_tie + 0.6)
-        tracks = {}
+        nets = list(dict.fromkeys(unit_net(bank, one) for one in grid)) if bank else []
+        sides = {net: side for net, side in zip(nets, (-1, 1))}
         for r, cy in enumerate(ys):
             d.centred("capm", cx, cy, unit, unit)
-            via3_grid(d, cx - 1.1, cy - 1.1, cx + 1.1, cy + 1.1)
-            d.centred("m4", cx, cy, 9.0, 2.6)
             active = bank and 0 < r < rows - 1
             if not active:
                 # dummy: top plate tied to its own plate in the gap above
+                via3_grid(d, cx - 0.5, cy - 0.5, cx + 0.5, cy + 0.5)
+                d.centred("m4", cx, cy, 1.4, 1.4)
                 gap_y = cy + unit / 2 + UNIT_GAP_Y / 2
                 d.box("m4", cx - 0.6, cy, cx + 0.6, gap_y + 0.4)
                 via3_grid(d, cx - 0.3, gap_y - 0.1, cx + 0.3, gap_y + 0.1)
                 continue
-            net = unit_net(bank, grid[r - 1])
-            if net not in tracks:
-                tracks[net] = M5_OFFSETS[len(tracks)]
-            tx = snap(cx + tracks[net])
-            d.centred("via4", tx, cy, 0.8, 0.8)
-        for net, offset in tracks.items():
-            tx = snap(cx + offset)
+
+            # contact at the capm edge beside the unit's track
+            side = sides[unit_net(bank, grid[r - 1])]
+            edge = cx + side * (unit / 2 - 0.9)
+            via3_grid(d, edge - 0.5, cy - 0.5, edge + 0.5, cy + 0.5)
+            track = cx + side * (plate / 2 + TRACK_INSET)
+            d.box("m4", min(edge, track) - 0.7, cy - 0.7, max(edge, track) + 0.7, cy + 0.7)
+        for net, side in sides.items():
+            tx = snap(cx + side * (plate / 2 + TRACK_INSET))
             highest = max(ys[r] for r in range(1, rows - 1) if unit_net(bank, grid[r - 1]) == net)
-            d.box("m5", tx - 0.8, bottom_edge - 1.0, tx + 0.8, highest + 0.8)
-            down.append(Pin(net, tx, bottom_edge - 1.0, "m5"))
+            d.box("m4", tx - 0.3, bottom_edge - 1.0, tx + 0.3, highest + 0.7)
+            down.append(Pin(net, tx, bottom_edge - 1.0, "m4"))
         up.append(Pin(plate_net, cx, top_tie, "m4"))
     width = columns * pitch_x
     return down, up, (x0, x0 + width)
@@ -655,16 +684,62 @@ def dnw_row(d, x0, y0, names, devices):
 MARGIN = 1.5    # row edge to the nearest track centre
 
 
+QUIET = {"vdd", "vss", "vcm", "ib", "b0", "b1", "b2", "b3", "xamp/pcas", "xamp/ncas", "xamp/nsink"}
+
+
+def quiet(net):
+    return net in QUIET or net.endswith("/bn") or net.endswith("/bp")
+
+
+def interleaved(nets):
+    """Signal nets never side by side: a quiet net between them where one is left, else an empty slot."""
+    signals = sorted(net for net in nets if not quiet(net))
+    calm = sorted(net for net in nets if quiet(net))
+    order = []
+    for net in signals:
+        if order and order[-1] is not None and not quiet(order[-1]):
+            order.append(calm.pop(0) if calm else None)
+        order.append(net)
+    return order + calm
+
+
 class Channel:
-    def __init__(self):
-        self.attached = []
+    """Tracks beside one row. Nets met only here pack end to end into the slots
+    nearest the row, so that the stubs from a device stay short. Nets that go on
+    to a spine take a slot each beyond them, in interleaved order."""
+
+    def __init__(self, nearest_low=True):
+        self.attached, self.nearest_low = [], nearest_low
 
     def nets(self):
         return sorted({pin.net for pin in self.attached})
 
+    def assign(self, spine_x):
+        spans = {}
+        for pin in self.attached:
+            low, high = spans.get(pin.net, (pin.x, pin.x))
+            spans[pin.net] = (min(low, pin.x), max(high, pin.x))
+        self.span = {net: (low, spine_x[net] if net in spine_x else high) for net, (low, high) in spans.items()}
+        slots, self.slot = [], {}
+        for net in sorted((net for net in spans if net not in spine_x), key=lambda net: spans[net][0]):
+            low, high = spans[net]
+            place = next((n for n, end in enumerate(slots) if end + 1.5 < low), None)
+            if place is None:
+                slots.append(high)
+                place = len(slots) - 1
+            slots[place] = high
+            self.slot[net] = place
+        for net in interleaved([net for net in spans if net in spine_x]):
+            if net:
+                self.slot[net] = len(slots)
+            slots.append(None)
+        self.count = len(slots)
+
     def place(self, y0):
-        self.track = {net: snap(y0 + MARGIN + n * PITCH) for n, net in enumerate(self.nets())}
-        self.top = y0 + 2 * MARGIN + (len(self.track) - 1) * PITCH
+        def level(n):
+            return n if self.nearest_low else self.count - 1 - n
+        self.track = {net: snap(y0 + MARGIN + level(n) * PITCH) for net, n in self.slot.items()}
+        self.top = y0 + 2 * MARGIN + (self.count - 1) * PITCH
         return self.top
 
 
@@ -676,8 +751,9 @@ class Row:
 def stub(d, pin, y):
     """From a pin to a track at y."""
     low, high = sorted((pin.y, y))
-    if pin.layer == "m1":
-        via1_pad(d, pin.x, pin.y)
+    if pin.layer in ("m1", "m2"):
+        if pin.layer == "m1":
+            via1_pad(d, pin.x, pin.y)
         d.box("m2", pin.x - STUB / 2, low - STUB / 2, pin.x + STUB / 2, high + STUB / 2)
         d.centred("via2", pin.x, y, 0.2, 0.2)
     elif pin.layer == "m4":
@@ -706,13 +782,24 @@ def stack(rows, labels):
             if row.shared:
                 below_of[n] = above_of[n - 1]
             else:
-                below_of[n] = Channel()
+                below_of[n] = Channel(nearest_low=False)
                 channels.append(below_of[n])
             below_of[n].attached += down
         if up:
             above_of[n] = Channel()
             channels.append(above_of[n])
             above_of[n].attached += up
+
+    # spines right of every row
+    channel_of = {}
+    for channel in channels:
+        for net in channel.nets():
+            channel_of.setdefault(net, []).append(channel)
+    spined = sorted(net for net, found in channel_of.items() if len(found) > 1)
+    right = max(part.bbox()[2] for row, part, *_ in built) + 3.0
+    spine_x = {net: snap(right + n * (SPINE + SPINE_GAP)) for n, net in enumerate(interleaved(spined)) if net}
+    for channel in channels:
+        channel.assign(spine_x)
 
     # heights, bottom to top
     y, placed = 0.0, []
@@ -730,22 +817,12 @@ def stack(rows, labels):
         placed.append((row.name, shift))
 
     # stubs and tracks
-    reach = {}
     for channel in channels:
         for pin in channel.attached:
             stub(d, pin, channel.track[pin.net])
-            reach.setdefault((id(channel), pin.net), []).append(pin.x)
-    channel_of = {}
-    for channel in channels:
-        for net in channel.nets():
-            channel_of.setdefault(net, []).append(channel)
-    spined = sorted(net for net, found in channel_of.items() if len(found) > 1)
-    right = d.bbox()[2] + 3.0
-    spine_x = {net: snap(right + n * (SPINE + SPINE_GAP)) for n, net in enumerate(spined)}
-    for channel in channels:
         for net, y in channel.track.items():
-            xs = reach[id(channel), net] + ([spine_x[net] + 0.3] if net in spine_x else [])
-            d.box("m3", min(xs) - 0.3, y - TRACK / 2, max(xs) + 0.3, y + TRACK / 2)
+            low, high = channel.span[net]
+            d.box("m3", low - 0.4, y - TRACK / 2, high + 0.4, y + TRACK / 2)
             if net in spine_x:
                 d.centred("via3", spine_x[net], y, 0.2, 0.2)
     for net, x in spine_x.items():
@@ -759,7 +836,7 @@ def stack(rows, labels):
             d.text("m4", net, spine_x[net], (min(ys) + max(ys)) / 2)
         elif net in channel_of:
             channel = channel_of[net][0]
-            d.text("m3", net, min(reach[id(channel), net]), channel.track[net])
+            d.text("m3", net, channel.span[net][0], channel.track[net])
         else:
             raise ValueError(f"no metal carries {net}, so it cannot be labelled")
     return d, placed
