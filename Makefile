@@ -14,9 +14,12 @@ CELL_SPICE := $(KIT_LIB)/spice/sky130_fd_sc_hd.spice
 
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+CORE_GDS      := build/layout/lrc_integrator.gds
+
 .PHONY: all logic-views typ corners mc test pytest signoff pending core model logic datasheet clean
 
-all: logic-views
+all: logic-views $(CORE_GDS)
 
 # ----------------------------------------------------------------------------
 # Search logic, kit-cell view
@@ -54,16 +57,26 @@ build/lrc_search_cosim.so: $(COSIM_SOURCES)
 logic-views: build/lrc_search.sp build/lrc_search_cosim.so
 
 # ----------------------------------------------------------------------------
+# Drawn integrator core
+# ----------------------------------------------------------------------------
+
+$(CORE_GDS): layout/lrc_integrator.py cells/lrc_bank.sp
+	$(LAYOUT_PYTHON) layout/lrc_integrator.py --output $@
+
+core: $(CORE_GDS)
+	$(SIGNOFF) run signoff/lrc_integrator.toml -j $(CORES)
+
+# ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
 
-typ: logic-views
+typ: logic-views $(CORE_GDS)
 	$(SIGNOFF) sim $(CONFIG) cal im3 --corner tt -j $(CORES)
 
-corners: logic-views
+corners: logic-views $(CORE_GDS)
 	$(SIGNOFF) sim $(CONFIG) cal im3 --corner $(CORNERS) -j $(CORES)
 
-mc: logic-views
+mc: logic-views $(CORE_GDS)
 	$(SIGNOFF) sim $(CONFIG) cal --corner ss_cold --samples 40 -j $(CORES)
 
 # ----------------------------------------------------------------------------
@@ -75,7 +88,7 @@ test: logic-views pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic-views
+signoff: logic-views $(CORE_GDS)
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  $(SIGNOFF) run $$config -j $(CORES) || status=1; \
@@ -89,7 +102,7 @@ pending:
 # Parts not built yet
 # ----------------------------------------------------------------------------
 
-core model logic datasheet:
+model logic datasheet:
 	@echo "make $@: this part is not built yet (signoff/pending lists it)"; exit 1
 
 clean:

@@ -915,13 +915,14 @@ def main():
         rows = [row for row in rows if row.name in args.rows]
         labels = []
     drawing, placed = stack(rows, labels)
-    drawing.write(pathlib.Path(args.output), args.cell)
     left, bottom, right, top = drawing.bbox()
-    print(f"{args.output}: {args.cell}, {right - left:.1f} x {top - bottom:.1f} um")
     if WELL:
         area, perimeter = WELL["width"] * WELL["height"], 2 * (WELL["width"] + WELL["height"])
         print(f"isolated p-well {WELL['width']:.2f} x {WELL['height']:.2f} um: area {area:.1f} um2, perimeter {perimeter:.1f} um")
-        check_well(area, perimeter)
+        if not args.rows:
+            check_well(area, perimeter)
+    drawing.write(pathlib.Path(args.output), args.cell)
+    print(f"{args.output}: {args.cell}, {right - left:.1f} x {top - bottom:.1f} um")
 
 
 def check_well(area, perimeter):
