@@ -38,7 +38,7 @@ xbit3 sum out x3 b3 vcm vdd vss lrc_bank_switch scale=8 fingers=16
 *
 * The kit's diode takes its area in um2 and its perimeter in um. Both are the
 * drawn well's, as layout/lrc_integrator.py prints them, and give about
-* 0.72 pF at 0.9 V reverse (tt) with no measurable reverse current. An area
+* 0.75 pF at 0.9 V reverse (tt) with no measurable reverse current. An area
 * given in m2 is what once made this diode appear to leak tens of uA.
 
 .subckt lrc_bank_well vcm vdd

@@ -121,6 +121,14 @@ GROUPS = {
     "pcas":       ("xamp/pcas",    ["dummy", "xamp/xmcd", "xamp/xmcp", "dummy"],                    "xamp/pcas",    None),
 }
 
+# Transistor rows of the op-amp and CMFB, bottom up. A name is a group or a
+# device drawn alone, and a device added to MOS joins a row here.
+ROWS = {
+    "nmos first":  ["pair", "tail", "cmtail", "xamp/xmb", "xamp/xmcn"],
+    "nmos second": ["sink", "xamp/xm3", "xamp/xm4", "xamp/xmcs", "xcmfb/xm1", "xcmfb/xm2"],
+    "pmos":        ["load", "drive", "cmload", "pcas", "xamp/xmsp"],
+}
+
 # ----------------------------------------------------------------------------
 # Layers
 # ----------------------------------------------------------------------------
@@ -129,11 +137,11 @@ LAYER = {
     "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44),
     "poly": (66, 20), "polyres": (66, 13), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
     "m1": (68, 20), "via1": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
-    "via3": (70, 44), "m4": (71, 20), "via4": (71, 44), "m5": (72, 20),
+    "via3": (70, 44), "m4": (71, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "npc": (95, 20), "rpm": (86, 20),
     "capm": (89, 44),
 }
-LABEL = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5), "m5": (72, 5)}
+LABEL = {"m3": (70, 5), "m4": (71, 5)}
 GRID  = 0.005
 
 # ----------------------------------------------------------------------------
@@ -158,7 +166,7 @@ def snap(value):
 
 
 class Drawing:
-    """Boxes by layer, texts, and the pins that the router joins."""
+    """Boxes by layer and label texts, in um on the 5 nm grid."""
 
     def __init__(self):
         self.shapes = {}
@@ -182,8 +190,8 @@ class Drawing:
             self.shapes.setdefault(layer, []).extend((b[0], snap(b[1] + dy), b[2], snap(b[3] + dy)) for b in boxes)
         self.texts += [(layer, word, x, snap(y + dy)) for layer, word, x, y in other.texts]
 
-    def bbox(self, layers=None):
-        boxes = [b for name, found in self.shapes.items() if layers is None or name in layers for b in found]
+    def bbox(self):
+        boxes = [b for found in self.shapes.values() for b in found]
         return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
 
     def write(self, path, name):
@@ -217,11 +225,11 @@ class Pin:
 # Contacts
 # ----------------------------------------------------------------------------
 
-def column(d, x, y0, y1, on_tap=False):
-    """licon, li, mcon and metal1 up a source, drain or tap from y0 to y1."""
-    for y in cuts(y0, y1, 0.17, 0.17, 0.06):
-        d.centred("licon", x, y, 0.17, 0.17)
+def column(d, x, y0, y1):
+    """licon, li, mcon and metal1 up a source or drain from y0 to y1. Returns the middle of its metal1."""
     rows = cuts(y0, y1, 0.17, 0.17, 0.06)
+    for y in rows:
+        d.centred("licon", x, y, 0.17, 0.17)
     d.box("li", x - 0.085, rows[0] - 0.165, x + 0.085, rows[-1] + 0.165)
     low, high = rows[0] - 0.165, rows[-1] + 0.165
     vias = cuts(low, high, 0.17, 0.19, 0.05)
@@ -234,11 +242,11 @@ def column(d, x, y0, y1, on_tap=False):
     return middle
 
 
-def strip(d, x0, x1, y, layer="li"):
-    """licon, li, mcon and metal1 along a horizontal strip (tap or gate bar)."""
-    for x in cuts(x0, x1, 0.17, 0.17, 0.06):
-        d.centred("licon", x, y, 0.17, 0.17)
+def strip(d, x0, x1, y):
+    """licon, li, mcon and metal1 along a horizontal tap strip."""
     xs = cuts(x0, x1, 0.17, 0.17, 0.06)
+    for x in xs:
+        d.centred("licon", x, y, 0.17, 0.17)
     d.box("li", xs[0] - 0.165, y - 0.085, xs[-1] + 0.165, y + 0.085)
     for x in cuts(xs[0] - 0.165, xs[-1] + 0.165, 0.17, 0.19, 0.05):
         d.centred("mcon", x, y, 0.17, 0.17)
@@ -264,7 +272,7 @@ def finger_plan(left, fingers, devices):
             regions.append(here)
             plan.append(("dummy", here))
             continue
-        model, width, length, fingers, drain, gate, source, body = devices[name]
+        drain, gate, source = devices[name][4:7]
         if here not in (drain, source):
             raise ValueError(f"{name} cannot follow a region on {here}")
         regions.append(source if here == drain else drain)
@@ -273,7 +281,7 @@ def finger_plan(left, fingers, devices):
 
 
 def mos_group(d, x0, y0, kind, width, length, left, fingers, devices, top, bottom, body):
-    """One diffusion of fingers at (x0, y0). Returns pins, the drawn x span and the tie net of its body."""
+    """One diffusion of fingers at (x0, y0), with its body tap. Returns its pins and its x span."""
     regions, plan = finger_plan(left, fingers, devices)
     pitch = snap(length + SD)
     xs = [snap(x0 + SD / 2 + n * pitch) for n in range(len(regions))]
@@ -677,26 +685,36 @@ def dnw_row(d, x0, y0, names, devices):
 # Channels and spines
 # ----------------------------------------------------------------------------
 # Every pin reaches a horizontal metal3 track of its net in a channel beside
-# its row: metal1 pins through a metal2 stub, metal4 pins through a metal4
-# stub, the array's metal5 tracks through a via stack. A net in more than one
-# channel has a vertical metal4 spine right of everything.
+# its row, metal1 and metal2 pins through a metal2 stub and metal4 pins through
+# a metal4 stub. A net in more than one channel has a vertical metal4 spine
+# right of everything. Static nets (supplies, bias, code) lie between signal
+# tracks, so that the bank's top plates and the outputs barely couple.
 
 MARGIN = 1.5    # row edge to the nearest track centre
-
-
-QUIET = {"vdd", "vss", "vcm", "ib", "b0", "b1", "b2", "b3", "xamp/pcas", "xamp/ncas", "xamp/nsink"}
+QUIET  = {"vdd", "vss", "vcm", "ib", "b0", "b1", "b2", "b3", "xamp/pcas", "xamp/ncas", "xamp/nsink"}
 
 
 def quiet(net):
     return net in QUIET or net.endswith("/bn") or net.endswith("/bp")
 
 
+def family(net):
+    """0 for the bank's top-plate side, 2 for the outputs, 1 for every other signal."""
+    if re.fullmatch(r"sum[pn]|lead[pn]|xbank[pn]/x\d", net):
+        return 0
+    return 2 if net in ("outp", "outn") else 1
+
+
 def interleaved(nets):
-    """Signal nets never side by side: a quiet net between them where one is left, else an empty slot."""
-    signals = sorted(net for net in nets if not quiet(net))
+    """Signal nets never side by side: a quiet net between them where one is left, else an empty slot.
+    The top-plate nets and the outputs sit at opposite ends, three slots further apart."""
+    signals = sorted((net for net in nets if not quiet(net)), key=lambda net: (family(net), net))
     calm = sorted(net for net in nets if quiet(net))
     order = []
     for net in signals:
+        if order and family(net) == 2 and any(family(one) == 0 for one in order if one and not quiet(one)) \
+                and family(next(one for one in reversed(order) if one and not quiet(one))) != 2:
+            order += [None] * 3
         if order and order[-1] is not None and not quiet(order[-1]):
             order.append(calm.pop(0) if calm else None)
         order.append(net)
@@ -744,8 +762,8 @@ class Channel:
 
 
 class Row:
-    def __init__(self, name, build, up=True, shared=False):
-        self.name, self.build, self.up, self.shared = name, build, up, shared
+    def __init__(self, name, build, shared=False):
+        self.name, self.build, self.shared = name, build, shared
 
 
 def stub(d, pin, y):
@@ -756,15 +774,9 @@ def stub(d, pin, y):
             via1_pad(d, pin.x, pin.y)
         d.box("m2", pin.x - STUB / 2, low - STUB / 2, pin.x + STUB / 2, high + STUB / 2)
         d.centred("via2", pin.x, y, 0.2, 0.2)
-    elif pin.layer == "m4":
+    else:
         d.box("m4", pin.x - 0.3, low - 0.3, pin.x + 0.3, high + 0.3)
         d.centred("via3", pin.x, y, 0.2, 0.2)
-    else:
-        d.box("m5", pin.x - 0.8, low - 0.8, pin.x + 0.8, high + 0.8)
-        d.centred("via4", pin.x, y, 0.8, 0.8)
-        d.centred("m4", pin.x, y, 1.6, 1.6)
-        via3_grid(d, pin.x - 0.3, y - 0.3, pin.x + 0.3, y + 0.3)
-        d.centred("m3", pin.x, y, 0.8, 0.8)
 
 
 def stack(rows, labels):
@@ -802,7 +814,7 @@ def stack(rows, labels):
         channel.assign(spine_x)
 
     # heights, bottom to top
-    y, placed = 0.0, []
+    y = 0.0
     for n, (row, part, up, down, span) in enumerate(built):
         if n in below_of and not row.shared:
             y = below_of[n].place(y)
@@ -814,7 +826,6 @@ def stack(rows, labels):
         y = top + shift
         if n in above_of:
             y = above_of[n].place(y)
-        placed.append((row.name, shift))
 
     # stubs and tracks
     for channel in channels:
@@ -839,7 +850,7 @@ def stack(rows, labels):
             d.text("m3", net, channel.span[net][0], channel.track[net])
         else:
             raise ValueError(f"no metal carries {net}, so it cannot be labelled")
-    return d, placed
+    return d
 
 
 # ----------------------------------------------------------------------------
@@ -878,22 +889,15 @@ def floorplan(devices):
         Row("bank array",      array, shared=True),
         Row("capacitors",      capacitors),
         Row("resistors",       resistors),
-        Row("nmos first",      groups(["pair", "tail", "cmtail", "xamp/xmb", "xamp/xmcn"])),
-        Row("nmos second",     groups(["sink", "xamp/xm3", "xamp/xm4", "xamp/xmcs", "xcmfb/xm1", "xcmfb/xm2"])),
-        Row("pmos",            groups(["load", "drive", "cmload", "pcas", "xamp/xmsp"])),
-    ]
+    ] + [Row(name, groups(names)) for name, names in ROWS.items()]
 
 
 def check_devices(devices):
     """Every device of the table is drawn once, in a group or alone."""
-    used = []
-    for key, (left, fingers, top, bottom) in GROUPS.items():
-        used += sorted({f for f in fingers if f != "dummy"})
-    for row in ("pair", "tail", "cmtail", "xamp/xmb", "xamp/xmcn", "sink", "xamp/xm3", "xamp/xm4", "xamp/xmcs",
-                "xcmfb/xm1", "xcmfb/xm2", "load", "drive", "cmload", "pcas", "xamp/xmsp"):
-        if row not in GROUPS:
-            used.append(row)
-    used += switch_names(SWITCH)
+    used = switch_names(SWITCH)
+    for names in ROWS.values():
+        for name in names:
+            used += sorted({f for f in GROUPS[name][1] if f != "dummy"}) if name in GROUPS else [name]
     missing = sorted(set(devices) - set(used))
     twice = sorted({name for name in used if used.count(name) > 1})
     if missing or twice:
@@ -914,7 +918,7 @@ def main():
     if args.rows:
         rows = [row for row in rows if row.name in args.rows]
         labels = []
-    drawing, placed = stack(rows, labels)
+    drawing = stack(rows, labels)
     left, bottom, right, top = drawing.bbox()
     if WELL:
         area, perimeter = WELL["width"] * WELL["height"], 2 * (WELL["width"] + WELL["height"])
