@@ -9,7 +9,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 # ----------------------------------------------------------------------------
-# Layers shown, bottom up
+# Layers shown, bottom up. Wells and the top metals are drawn hollow.
 # ----------------------------------------------------------------------------
 
 SHOWN = [
@@ -59,7 +59,7 @@ def main():
         props.name = name
         props.fill_color = colour
         props.frame_color = colour
-        props.dither_pattern = 1 if name in ("met4", "met5", "capm", "dnwell", "nwell", "rpm") else 0
+        props.dither_pattern = 1 if name in ("met4", "met5", "dnwell", "nwell", "rpm") else 0
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
     view.zoom_box(box.enlarged(2, 2))
