@@ -16,10 +16,13 @@ CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CORE_GDS      := build/layout/lrc_integrator.gds
+CORE_SPICE    := build/extracted/lrc_integrator.spice
+CORE_MERGED   := build/extracted/lrc_integrator_merged.spice
+CORE_CELLS    := $(addprefix cells/,lrc_integrator.sp lrc_opamp.sp lrc_cmfb.sp lrc_bank.sp)
 
 .PHONY: all logic-views typ corners mc test pytest signoff pending core model logic datasheet clean
 
-all: logic-views $(CORE_GDS)
+all: logic-views $(CORE_MERGED)
 
 # ----------------------------------------------------------------------------
 # Search logic, kit-cell view
@@ -63,6 +66,15 @@ logic-views: build/lrc_search.sp build/lrc_search_cosim.so
 $(CORE_GDS): layout/lrc_integrator.py cells/lrc_bank.sp
 	$(LAYOUT_PYTHON) layout/lrc_integrator.py --output $@
 
+# The filter's benches simulate the extraction with its parallel fingers and
+# MIM units merged, which takes about half the CPU time of the one device a
+# finger that Magic writes. signoff extract writes nothing unless LVS matches.
+$(CORE_SPICE): $(CORE_GDS) $(CORE_CELLS)
+	$(SIGNOFF) extract signoff/lrc_integrator.toml lrc_integrator
+
+$(CORE_MERGED): $(CORE_SPICE) scripts/merge_extracted.py
+	$(PYTHON) scripts/merge_extracted.py $< --output $@
+
 core: $(CORE_GDS)
 	$(SIGNOFF) run signoff/lrc_integrator.toml -j $(CORES)
 
@@ -70,13 +82,13 @@ core: $(CORE_GDS)
 # Benches
 # ----------------------------------------------------------------------------
 
-typ: logic-views $(CORE_GDS)
+typ: logic-views $(CORE_MERGED)
 	$(SIGNOFF) sim $(CONFIG) cal im3 --corner tt -j $(CORES)
 
-corners: logic-views $(CORE_GDS)
+corners: logic-views $(CORE_MERGED)
 	$(SIGNOFF) sim $(CONFIG) cal im3 --corner $(CORNERS) -j $(CORES)
 
-mc: logic-views $(CORE_GDS)
+mc: logic-views $(CORE_MERGED)
 	$(SIGNOFF) sim $(CONFIG) cal --corner ss_cold --samples 40 -j $(CORES)
 
 # ----------------------------------------------------------------------------
@@ -88,7 +100,7 @@ test: logic-views pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic-views $(CORE_GDS)
+signoff: logic-views $(CORE_MERGED)
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  $(SIGNOFF) run $$config -j $(CORES) || status=1; \
