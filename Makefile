@@ -66,9 +66,9 @@ logic-views: build/lrc_search.sp build/lrc_search_cosim.so
 $(CORE_GDS): layout/lrc_integrator.py cells/lrc_bank.sp
 	$(LAYOUT_PYTHON) layout/lrc_integrator.py --output $@
 
-# The filter's benches simulate the extraction with its parallel fingers and
-# MIM units merged, which takes about half the CPU time of the one device a
-# finger that Magic writes. signoff extract writes nothing unless LVS matches.
+# Magic writes one device a finger and one a MIM unit. The filter's benches
+# simulate the extraction with those merged, which saves about 40 % of their
+# CPU time. signoff extract writes nothing unless LVS matches.
 $(CORE_SPICE): $(CORE_GDS) $(CORE_CELLS)
 	$(SIGNOFF) extract signoff/lrc_integrator.toml lrc_integrator
 
