@@ -14,9 +14,15 @@ CELL_SPICE := $(KIT_LIB)/spice/sky130_fd_sc_hd.spice
 
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+CORE_GDS      := build/layout/lrc_integrator.gds
+CORE_SPICE    := build/extracted/lrc_integrator.spice
+CORE_MERGED   := build/extracted/lrc_integrator_merged.spice
+CORE_CELLS    := $(addprefix cells/,lrc_integrator.sp lrc_opamp.sp lrc_cmfb.sp lrc_bank.sp)
+
 .PHONY: all logic-views typ corners mc boundary crossed test pytest signoff pending core model logic datasheet clean
 
-all: logic-views
+all: logic-views $(CORE_MERGED)
 
 # ----------------------------------------------------------------------------
 # Search logic, kit-cell view
@@ -54,16 +60,35 @@ build/lrc_search_cosim.so: $(COSIM_SOURCES)
 logic-views: build/lrc_search.sp build/lrc_search_cosim.so
 
 # ----------------------------------------------------------------------------
+# Drawn integrator core
+# ----------------------------------------------------------------------------
+
+$(CORE_GDS): layout/lrc_integrator.py cells/lrc_bank.sp
+	$(LAYOUT_PYTHON) layout/lrc_integrator.py --output $@
+
+# Magic writes one device a finger and one a MIM unit. The filter's benches
+# simulate the extraction with those merged, which saves about 40 % of their
+# CPU time. signoff extract writes nothing unless LVS matches.
+$(CORE_SPICE): $(CORE_GDS) $(CORE_CELLS)
+	$(SIGNOFF) extract signoff/lrc_integrator.toml lrc_integrator
+
+$(CORE_MERGED): $(CORE_SPICE) scripts/merge_extracted.py
+	$(PYTHON) scripts/merge_extracted.py $< --output $@
+
+core: $(CORE_GDS)
+	$(SIGNOFF) run signoff/lrc_integrator.toml -j $(CORES)
+
+# ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
 
-typ: logic-views
+typ: logic-views $(CORE_MERGED)
 	$(SIGNOFF) sim $(CONFIG) cal im3 --corner tt --samples 0 -j $(CORES)
 
-corners: logic-views
+corners: logic-views $(CORE_MERGED)
 	$(SIGNOFF) sim $(CONFIG) cal im3 --corner $(CORNERS) --samples 0 -j $(CORES)
 
-mc: logic-views
+mc: logic-views $(CORE_MERGED)
 	$(SIGNOFF) sim $(CONFIG) cal --corner ss_cold --samples 40 -j $(CORES)
 
 # Block benches at crossed corners, recorded in doc/design_notes.rst
@@ -81,7 +106,7 @@ crossed: logic-views
 BOUNDARY_TEMP  = $(shell $(PYTHON) -c 'import tomllib; rows = tomllib.load(open("$(CONFIG)", "rb"))["spec"]; print(*[row["at"]["temp"][0] for row in rows if row["name"] == "f3db_ss_mid"])')
 BOUNDARY_OUT   = build/boundary
 
-boundary: logic-views
+boundary: logic-views $(CORE_MERGED)
 	@test -n "$(BOUNDARY_TEMP)" || { echo "error: row f3db_ss_mid has no temperature"; exit 1; }
 	-$(SIGNOFF) sim $(CONFIG) cal --corner ss_hot --at temp=$(BOUNDARY_TEMP) --samples 8 \
 	  -j $(CORES) --out $(BOUNDARY_OUT) > $(BOUNDARY_OUT).log 2>&1
@@ -101,7 +126,7 @@ test: logic-views pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic-views
+signoff: logic-views $(CORE_MERGED)
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  $(SIGNOFF) run $$config -j $(CORES) || status=1; \
@@ -115,7 +140,7 @@ pending:
 # Parts not built yet
 # ----------------------------------------------------------------------------
 
-core model logic datasheet:
+model logic datasheet:
 	@echo "make $@: this part is not built yet (signoff/pending lists it)"; exit 1
 
 clean:
