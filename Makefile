@@ -20,7 +20,7 @@ CORE_SPICE    := build/extracted/lrc_integrator.spice
 CORE_MERGED   := build/extracted/lrc_integrator_merged.spice
 CORE_CELLS    := $(addprefix cells/,lrc_integrator.sp lrc_opamp.sp lrc_cmfb.sp lrc_bank.sp)
 
-.PHONY: all logic-views typ corners mc boundary crossed test pytest signoff pending core model logic datasheet clean
+.PHONY: all logic-views typ corners mc boundary crossed wells test pytest signoff pending core model logic datasheet clean
 
 all: logic-views $(CORE_MERGED)
 
@@ -92,9 +92,14 @@ mc: logic-views $(CORE_MERGED)
 	$(SIGNOFF) sim $(CONFIG) cal --corner ss_cold --samples 40 -j $(CORES)
 
 # Block benches at crossed corners, recorded in doc/design_notes.rst
-crossed: logic-views
+crossed: logic-views $(CORE_MERGED)
 	$(SIGNOFF) sim benches/crossed.toml cal powerup bank comparator replica vi_loop dm_loop cm_loop \
 	  --samples 0 -j $(CORES) --out build/crossed
+
+# Calibration with the bank switch wells in place, recorded in
+# doc/design_notes.rst
+wells: logic-views $(CORE_MERGED)
+	$(SIGNOFF) sim benches/wells.toml cal_wells --samples 0 -j $(CORES) --out build/wells
 
 # ----------------------------------------------------------------------------
 # Mismatch at the slow code 1/2 boundary

@@ -40,6 +40,10 @@ vo15  o15  0  dc {vdd/2} ac 1
 vs15  s15  vcm 0
 xb15  s15  o15 hi hi hi hi vcm vdd 0 lrc_bank
 
+* isolated p-well junction of one integrator's switches, at vcm
+vwell wl   0  dc {vdd/2} ac 1
+xwell wl   vdd lrc_bank_well
+
 .control
 ac lin 1 50meg 50meg
 let w    = 2*pi*50e6
@@ -65,6 +69,7 @@ end
 let c0   = abs(imag(y0))/w
 let c15  = abs(imag(i(vs15)))/w
 let cbit = abs(1/(w*imag(z1)))
+let well_pf = abs(imag(i(vwell)))/w*1e12
 
 * a bit that adds no capacitance or a negative time constant was not measured
 if (tau1 <= 0) | (tau2 <= 0) | (tau4 <= 0) | (tau8 <= 0) | (cbit < 1e-14)
@@ -80,6 +85,6 @@ let tau3_ns     = tau8*1e9
 let cfix_pf     = c0*1e12
 let cunit_pf    = cbit*1e12
 let cfull_pf    = c15*1e12
-print ron_tau_ns tau0_ns tau1_ns tau2_ns tau3_ns cfix_pf cunit_pf cfull_pf
+print ron_tau_ns tau0_ns tau1_ns tau2_ns tau3_ns cfix_pf cunit_pf cfull_pf well_pf
 .endc
 .end

@@ -28,8 +28,8 @@ xbit2 sum out x2 b2 vcm vdd vss lrc_bank_switch scale=4 fingers=8
 xbit3 sum out x3 b3 vcm vdd vss lrc_bank_switch scale=8 fingers=16
 
 * The switches' isolated p-well (on vcm) meets the deep n-well (on vdd) in a
-* pw2dn junction. Magic extracts no device for that junction, so the drawn
-* integrator's well is the lrc_bank_well beside each integrator in lrc_filter.
+* pw2dn junction. Magic extracts no device for that junction, which is
+* lrc_bank_well below (see lrc_filter.sp for where it is simulated).
 .ends lrc_bank
 
 * ----------------------------------------------------------------------------
@@ -68,8 +68,8 @@ xbit1 sum out x1 b1 vcm vdd vss lrc_bank_switch scale=0.25 fingers=1
 xbit2 sum out x2 b2 vcm vdd vss lrc_bank_switch scale=0.5 fingers=1
 xbit3 sum out x3 b3 vcm vdd vss lrc_bank_switch scale=1 fingers=2
 
-* isolated p-well, estimated
-xdw   vcm vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=150 perim=50
+* The isolated p-well (about 150 um2 and 50 um) is simulated as the
+* integrator's is, in benches/cal_wells.sp.
 
 * estimated loads
 cbp   out vss 30f                                                    $ 30 bottom plates

@@ -22,10 +22,12 @@ xint1  s1p s1n o1p  o1n  b3 b2 b1 b0 vcm ib1 vdd vss lrc_integrator
 xint2  s2p s2n o2p  o2n  b3 b2 b1 b0 vcm ib2 vdd vss lrc_integrator
 xint3  s3p s3n outp outn b3 b2 b1 b0 vcm ib3 vdd vss lrc_integrator
 
-* bank switch wells of the three integrators, which Magic does not extract
-xwell1 vcm vdd lrc_bank_well
-xwell2 vcm vdd lrc_bank_well
-xwell3 vcm vdd lrc_bank_well
+* The bank switches' isolated p-wells (lrc_bank_well) are not placed here.
+* The kit's pw2dn model carries a series resistance of about 1 nOhm, whose
+* inner node made every transient about six times slower (cal at tt, 177 s
+* against 43 s), while the wells' 2.3 pF on vcm moved the corner by 0.007 %
+* and the ripple by 0.002 dB. benches/cal_wells.sp runs the calibration with
+* them in place.
 
 * ----------------------------------------------------------------------------
 * Into int1

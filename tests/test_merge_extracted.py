@@ -84,7 +84,9 @@ def test_written_file_keeps_the_subcircuit(tmp_path):
     assert merge_extracted.main([str(CASES / "extracted_small.spice"), "--output", str(output)]) == 0
     lines = output.read_text().splitlines()
     assert lines[2] == ".subckt lrc_small a b g vss" and lines[-1] == ".ends lrc_small"
-    assert sum(line.startswith("X") for line in lines) == 7
+    # three fingers, two other transistors, the MIM units, and X8 and X9 joined
+    assert sum(line.startswith("X") for line in lines) == 6
+    assert "X8 a b vss sky130_fd_pr__res_high_po_0p35 l=30" in lines
 
 
 # ----------------------------------------------------------------------------
@@ -111,3 +113,53 @@ def test_transistor_without_body_fails(text, tmp_path):
     path = tmp_path / "short.spice"
     path.write_text(text.replace("X3 a g b vss", "X3 a g b"))
     assert merge_extracted.main([str(path), "--output", str(tmp_path / "out.spice")]) == 1
+
+
+# ----------------------------------------------------------------------------
+# Reduction for simulation
+# ----------------------------------------------------------------------------
+
+def test_shorted_dummy_goes_and_a_mos_capacitor_stays():
+    body = ["X0 a a a vss sky130_fd_pr__nfet_01v8 w=1 l=1",
+            "X1 a g a vss sky130_fd_pr__nfet_01v8 w=1 l=1"]
+    assert merge_extracted.drop_shorted(body) == body[1:]
+
+
+def test_series_segments_join_and_split_their_capacitance():
+    body = ["X8 a net_1 vss sky130_fd_pr__res_high_po_0p35 l=15",
+            "X9 net_1 b vss sky130_fd_pr__res_high_po_0p35 l=20",
+            "Cw5 net_1 vss 4e-15",
+            "Cw6 c net_1 2e-15"]
+    lines = merge_extracted.merge_series(body, {"a", "b", "c", "vss"})
+    resistors = [line for line in lines if line.startswith("X")]
+    assert resistors == ["X8 a b vss sky130_fd_pr__res_high_po_0p35 l=35"]
+    caps = sorted(line.split() for line in lines if line.startswith("C"))
+    assert caps == [["Cw5_a", "a", "vss", "2e-15"], ["Cw5_b", "b", "vss", "2e-15"],
+                    ["Cw6_a", "a", "c", "1e-15"], ["Cw6_b", "b", "c", "1e-15"]]
+
+
+def test_series_merge_stops_at_a_port_and_at_a_third_device():
+    body = ["X8 a p vss sky130_fd_pr__res_high_po_0p35 l=15",
+            "X9 p b vss sky130_fd_pr__res_high_po_0p35 l=15"]
+    assert merge_extracted.merge_series(body, {"a", "b", "p"}) == body
+    tapped = body + ["X10 p g vss vss sky130_fd_pr__nfet_01v8 w=1 l=1"]
+    assert merge_extracted.merge_series(tapped, {"a", "b"}) == tapped
+
+
+def test_series_merge_keeps_other_widths_apart():
+    body = ["X8 a n vss sky130_fd_pr__res_high_po_0p35 l=15",
+            "X9 n b vss sky130_fd_pr__res_high_po_1p41 l=15"]
+    assert merge_extracted.merge_series(body, {"a", "b"}) == body
+
+
+def test_small_coupling_goes_to_ground_at_both_ends():
+    body = ["Cw0 a b 2e-16", "Cw1 a b 6e-15", "Cw2 a vss 1e-15", "Cw3 c b 3e-16"]
+    lines = merge_extracted.ground_coupling(body, 5e-15)
+    assert lines[:2] == ["Cw1 a b 6e-15", "Cw2 a vss 1e-15"]
+    grounded = {line.split()[1]: float(line.split()[3]) for line in lines[2:]}
+    assert grounded == pytest.approx({"a": 2e-16, "b": 5e-16, "c": 3e-16})
+
+
+def test_garbled_capacitor_fails():
+    with pytest.raises(merge_extracted.MergeError):
+        merge_extracted.ground_coupling(["Cw0 a b"], 5e-15)
