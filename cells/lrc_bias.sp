@@ -19,11 +19,12 @@ XP2  vp   vp   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8    l=2    ad=2.32   as=2
 * XS1 holds sd high while the core carries no current, and XS3 then pulls
 * current through both diodes. Once vn rises XS2 pulls sd low. This holds in
 * a DC solution as well, because the zero-current state is not consistent.
-* With XS1 at l = 20 (0.7 uA at ss_cold) the operating point of the whole
-* filter failed gmin and source stepping in some mismatch samples at ss_cold.
-* At l = 4 they converge.
-XS1  sd   enb  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ 6 uA pull-up, strong enough for gmin stepping
-XS2  sd   vn   vss  vss sky130_fd_pr__nfet_01v8     w=5    l=1    ad=1.45   as=1.45   pd=10.58 ps=10.58  $ holds sd near 30 mV against XS1 once the core runs
+* With XS1 at l = 20 (0.7 uA at ss_cold), and later at l = 4 (3.6 uA) with
+* the drawn integrator, the operating point of the whole filter failed gmin
+* and source stepping in some mismatch samples at ss_cold. At l = 1 (14 uA at
+* ss_cold) all 40 converge.
+XS1  sd   enb  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ 25 uA pull-up at tt, strong enough for gmin stepping
+XS2  sd   vn   vss  vss sky130_fd_pr__nfet_01v8     w=20   l=1    ad=5.8    as=5.8    pd=40.58 ps=40.58  $ holds sd near 30 mV against XS1 once the core runs
 XS3  vp   sd   vn   vss sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58   $ off with sd below vn
 XS4  sd   enb  vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ start-up off while en is low
 

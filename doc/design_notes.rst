@@ -76,10 +76,12 @@ its fix. Figures name the run that made them. Every figure here comes from the s
      - Fixed part of 15 whole units (3.564 pF), which also removed the trim capacitor.
    * - vcm sat 61 mV high, and the filter transient took 7810 steps for 300 ns of a quiet
        circuit.
-     - The kit's pw2dn parasitic diode model, placed for the switches' isolated p-well, gives
-       tens of uA of erratic current at any bias.
-     - The reverse-biased well junction is kept as its estimated capacitance. The same transient
-       then takes 74 steps.
+     - The kit's pw2dn parasitic diode, placed for the switches' isolated p-well, was given its
+       area in m2, where the library takes um2, which gave the current. With its area in um2 it
+       draws no measurable current (0.75 pF at tt in the bank bench). The step count comes from
+       the model's own series resistance (section 1.5).
+     - The well junction is the kit's diode with its area in um2, in lrc_bank_well. A first
+       fix that kept it as a linear capacitance is gone.
 
 1.3 Bias, replica and comparator
 --------------------------------
@@ -199,11 +201,12 @@ its fix. Figures name the run that made them. Every figure here comes from the s
        stepping factor of 2 (top_fixture.sp). Neither was enough alone (6 of 40 fell back at a
        factor of 2, 2 of 10 at a factor of 3, and node sets at vcm on the filter only moved the
        failures to other samples). The bias start-up's pull-up was the cause: XS1 grew from
-       l = 20 (0.7 uA at ss_cold) to l = 4 (3.6 uA at ss_cold, XS2 five times wider). The ten
-       samples that had failed in any of these runs then converged, and in the 40-sample run
-       (``signoff sim signoff/limner-rc.toml cal --corner ss_cold --samples 40``) every
-       operating point converged without the fallback. The bias currents are unchanged to five
-       digits at the five corners (bias alone).
+       l = 20 (0.7 uA at ss_cold) to l = 4 (3.6 uA at ss_cold, XS2 five times wider), and every
+       operating point of the 40-sample run converged. With the drawn integrator 6 of 40 failed
+       again (at gmin factors of 1.2, 1.5, 2 and 3 a different 3 to 10 of 40), and XS1 grew to
+       l = 1 (14 uA at ss_cold, XS2 twenty times its first width), with which all 40 converged at
+       the factor of 2. The bias currents are unchanged to five digits at the five corners (bias
+       alone).
    * - At the AC run's operating point the supply current was 5.4 % above the end of the
        transient at ff_hot (powerup bench), and 1 to 2 % at the other corners.
      - The comparator's SR latch holds through every reset phase of the StrongARM, so at DC it
@@ -232,6 +235,76 @@ its fix. Figures name the run that made them. Every figure here comes from the s
        there.
      - The 2 ns step limit stays. The ramp then takes 4970 time points and 86 s, and the clock
        starts at the end of the ramp, not 1 us before it.
+
+1.5 Drawn integrator and its extraction
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first extraction moved the corner at code 6 by -4.7 %.
+     - The bank's top-plate tracks ran over the unit plates and coupled into the summing nodes.
+     - Top-plate tracks run in the gaps between the unit columns, with the outputs at the other
+       end of every channel. The extraction then costs 0.8 % at code 6 (cal at tt, 4.005 MHz
+       against 4.037 MHz on the schematic).
+   * - LVS found the MIM top plates open.
+     - Magic does not stack via4 on a MIM contact.
+     - The top plates are reached from metal4 beside the capm edge.
+   * - LVS could not agree with the pw2dn diode of the isolated p-well.
+     - Magic extracts no device for that junction (the kit's tech file defines none).
+     - The junction is its own cell, lrc_bank_well, with the drawn well's area and perimeter
+       (2328.9 um2 and 326.0 um, 0.75 pF at tt in the bank bench).
+   * - A cal run with the kit's pw2dn diodes in the filter took 177 s at tt against 43 s
+       without them, with 6439 time points against 2911.
+     - The kit's pw2dn model carries a series resistance of about 1 nOhm, whose inner node is
+       stiff. A copy of the model without it ran in 29 s. Gear integration, chgtol and abstol
+       did not help, and one diode of the summed area cost as much as seven.
+     - The wells are left out of lrc_filter, because their 2.3 pF sit on vcm, an AC ground. At
+       tt they moved the corner by 0.007 % and the ripple by 0.002 dB. ``make wells`` runs the
+       calibration with every well in place at ss_cold and ff_hot (section 4).
+   * - With Magic's netlist of the integrator a cal run took about 430 s at ss_cold.
+     - One device a finger, one MIM unit a device, shorted dummies, resistor segments and about
+       1000 coupling capacitors an integrator, which make its block of the matrix nearly dense.
+     - scripts/merge_extracted.py merges parallel fingers and MIM units, drops shorted dummies,
+       joins resistor segments (splitting their nodes' capacitance between the ends) and puts
+       coupling capacitors under 5 fF to ground at both ends. signoff checks the reduced
+       netlist against the schematic. A cal run then costs about as much as on the schematic.
+   * - With the extracted integrator the ripple at ss_cold rose from 0.73 to 0.88 dB, and every
+       corner sat 0.8 to 1.7 % lower, so the slow boundary reached -4.7 %.
+     - The extraction adds capacitance to the op-amps' nodes, so the integrators' excess phase
+       grows, and the phase lead was sized for 150 MHz where the op-amps give 100 to 130 MHz in
+       place.
+     - R_c of 250 Ohm in place of 200 Ohm (ripple 0.75 dB at ss_cold), the ladder resistors
+       scaled by 0.988 more (0.951 of the prototype in all), and the replica's trim raised by
+       0.08 unit. The slow boundary then lies between 21 C (code 2, 3.877 MHz) and 22 C (code 1,
+       4.123 MHz), the fast ones give -0.6 to +2.8 %, and the five corners lie within 0.6 % of
+       4.0 MHz (cal, extracted integrator).
+
+1.6 Crossed corners
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The common-mode loop had 41.8 deg at ss, 85 C, 1.62 V with the low resistor and capacitor
+       skew, and 43.5 deg at -40 C (``make crossed``). The output common mode sat up to 85 mV
+       above vcm there.
+     - The constant-gm bias gives the most current with low resistance, while the slow
+       transistors keep the CMFB's load node slow, so the loop's crossing rose from 14 to
+       25 MHz. The offset came from the pair's tail and the CMFB's tails in a ratio that their
+       drain voltages upset by 5 to 10 %.
+     - The pair's tail is 24 units in place of 25, and the CMFB's degeneration is 60 kOhm in
+       place of 20 kOhm. The loop then has 54.0 and 55.7 deg at those corners and 73 to 77 deg
+       at the locked ones, and the output common mode lies within 33 mV of vcm at the locked
+       corners (powerup bench, schematic).
 
 2. Run time
 ===========
@@ -298,7 +371,7 @@ to 7.74 um, 0.15 unit, so the fixed part is now 0.35 unit below the scaled filte
 units at tt with the vcap load, replica bench). A first try at 7.84 um overshot to -2.99 % and
 +3.18 %.
 
-The table gives the corner on both sides of each boundary after the change.
+The table gives the corner on both sides of each boundary after the change, on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -322,7 +395,35 @@ The table gives the corner on both sides of each boundary after the change.
      - code 13 at 55 C, 3.974 MHz (-0.64 %)
 
 Near a boundary the decision is uncertain over about 1.5 C (about 0.07 % of RC): with the first
-try, 27 C found code 1 and 28.5 C code 2. Row f3db_ss_mid runs the slow process at 31 C, the
-side with the larger error. ``make boundary`` runs 8 mismatch samples there (the first 8 seeds
-of mc_yield). Its one run found code 2 in six samples (3.873 to 3.885 MHz) and code 1 in two
-(4.117 and 4.119 MHz), every ripple between 0.65 and 0.76 dB, and all 8 passed.
+try, 27 C found code 1 and 28.5 C code 2.
+
+The extracted integrator and the larger phase lead (section 1.5) moved every corner down, and the
+placement was centred again on them: the ladder resistors by 0.988, which moves every corner
+without moving a boundary, and the trim by 0.08 unit more (8.32 um), which moves the slow
+boundary more than the fast ones. The next table gives the corners on both sides of each boundary
+with the extracted integrator (``signoff sim signoff/limner-rc.toml cal --corner ss_hot|ff_hot
+--samples 0 --at temp=...``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - Process and boundary
+     - Temperature
+     - Lower code side
+     - Higher code side
+   * - slow, code 1/2
+     - 21 to 22 C
+     - code 1 at 22 C, 4.123 MHz (+3.08 %)
+     - code 2 at 21 C, 3.877 MHz (-3.07 %)
+   * - fast, code 13/14
+     - -25 to -20 C
+     - code 13 at -20 C, 4.103 MHz (+2.59 %)
+     - code 14 at -25 C, 3.975 MHz (-0.63 %)
+   * - fast, code 12/13
+     - 50 to 55 C
+     - code 12 at 55 C, 4.114 MHz (+2.85 %)
+     - code 13 at 50 C, 3.969 MHz (-0.77 %)
+
+Row f3db_ss_mid runs the slow process at 21 C. ``make boundary`` runs 8 mismatch samples there
+(the first 8 seeds of mc_yield); its runs are recorded in section 4.

@@ -196,8 +196,13 @@ run that now covers it.
      - The bank's p-well junction was a linear capacitor, with a note that the kit's diode
        leaked, which came from an area given in m2.
      - the well junction is not the kit's device
-     - The kit's pw2dn diode with its area in um2.
-     - bank bench and cal at every corner with the diode in place.
+     - The kit's pw2dn diode with the drawn well's area in um2 (lrc_bank_well), and the note
+       corrected. Its model's 1 nOhm series resistance makes every transient about six times
+       slower, so the rows' filter leaves the wells out; on vcm they moved the corner by
+       0.007 % at tt.
+     - bank bench at every corner (well_pf, 0.75 pF at tt); ``make wells``, the cal bench at
+       ss_cold and ff_hot with every well in place, recorded in ``doc/design_notes.rst``
+       section 4.
 
 4. Findings on the revised plan
 ===============================
@@ -248,5 +253,10 @@ plan was reviewed once more. The table below keeps its findings.
 ==================
 
 The locked corners pair the slow process with the low supply and the high resistor and
-capacitor skew. Each block's shortest bench and the whole calibration also ran once at corners
-that cross them, recorded in ``doc/design_notes.rst`` section 4 (``make crossed``).
+capacitor skew. Each block's shortest bench and the whole calibration also ran at corners that
+cross them within the specification's ranges: slow and cold at the high supply, fast and hot at
+the low supply, each process against the other skew, and sf and fs cold at the low supply
+(``make crossed``, benches/crossed.toml). The common-mode loop missed 45 deg at ss with the low
+skew (41.8 and 43.5 deg). The pair's tail and the CMFB's degeneration were changed, the loop now
+has about 54 deg there, and the case stays in ``make crossed``. Every other bench held its row
+there. The runs are recorded in ``doc/design_notes.rst`` sections 1.6 and 4.
