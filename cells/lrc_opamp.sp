@@ -62,10 +62,13 @@ xcbn   firstn sinkn        sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * Rz is a compromise between the loads of the three positions. A larger Rz
 * puts its zero onto the output pole of the heavily loaded int3, but in the
 * lightly loaded int2 the same zero holds the loop gain near 0 dB up to
-* 500 MHz, where the margin is gone (23 deg at ss_cold with 1.9 kOhm).
-xrzp   firstp zp     vss   sky130_fd_pr__res_high_po w=1.41 l=4.5                                               $ 1.3 kOhm
-xrzn   firstn zn     vss   sky130_fd_pr__res_high_po w=1.41 l=4.5
-xccp   zp     outp         sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                                 $ 0.81 pF, bottom plate on the output
-xccn   zn     outn         sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* 500 MHz, where the margin is gone (23 deg at ss_cold with 1.9 kOhm on the
+* schematic). The drawn integrator's wiring adds about 0.15 pF to each
+* first-stage output and 0.55 pF to each output, which left 41 deg at ff_cold
+* with 1.3 kOhm and 0.81 pF, so both grew.
+xrzp   firstp zp     vss   sky130_fd_pr__res_high_po w=1.41 l=8                                                 $ 2.1 kOhm
+xrzn   firstn zn     vss   sky130_fd_pr__res_high_po w=1.41 l=8
+xccp   zp     outp         sky130_fd_pr__cap_mim_m3_1 w=24 l=24                                                 $ 1.16 pF, bottom plate on the output
+xccn   zn     outn         sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 .ends lrc_opamp

@@ -68,8 +68,8 @@ RES = {
     "xamp/xrcs":     (0.35,  30,    2,        ("xamp/stack", "xamp/tail")),
     "xamp/xrbp":     (0.35,  200,   10,       ("xamp/nsink", "xamp/sinkp")),
     "xamp/xrbn":     (0.35,  200,   10,       ("xamp/nsink", "xamp/sinkn")),
-    "xamp/xrzp":     (1.41,  4.5,   1,        ("xamp/firstp", "xamp/zp")),
-    "xamp/xrzn":     (1.41,  4.5,   1,        ("xamp/firstn", "xamp/zn")),
+    "xamp/xrzp":     (1.41,  8,     1,        ("xamp/firstp", "xamp/zp")),
+    "xamp/xrzn":     (1.41,  8,     1,        ("xamp/firstn", "xamp/zn")),
     "xcmfb/xrsp":    (0.35,  60,    4,        ("outp", "xcmfb/sense")),
     "xcmfb/xrsn":    (0.35,  60,    4,        ("outn", "xcmfb/sense")),
     "xcmfb/xrd":     (0.35,  60,    4,        ("xcmfb/srcs", "xcmfb/srcr")),
@@ -79,8 +79,8 @@ MIM = {
     # name              w      l      top (capm)     bottom (metal3)
     "xamp/xcbp":     (10,    10,    "xamp/firstp", "xamp/sinkp"),
     "xamp/xcbn":     (10,    10,    "xamp/firstn", "xamp/sinkn"),
-    "xamp/xccp":     (20,    20,    "xamp/zp",     "outp"),
-    "xamp/xccn":     (20,    20,    "xamp/zn",     "outn"),
+    "xamp/xccp":     (24,    24,    "xamp/zp",     "outp"),
+    "xamp/xccn":     (24,    24,    "xamp/zn",     "outn"),
     "xcmfb/xcsp":    (7,     7,     "xcmfb/sense", "outp"),
     "xcmfb/xcsn":    (7,     7,     "xcmfb/sense", "outn"),
 }
