@@ -8,7 +8,7 @@
 * its output resistors 1/1.47 times the unscaled ladder values. Every ladder
 * resistor is res_high_po 1.41 um wide, which keeps its mismatch near 0.2 %
 * and its distributed poly capacitance under 10 fF, so the ladder adds no
-* excess phase at the corner. The ladder is 0.951 of the prototype's values,
+* excess phase at the corner. The ladder is 0.936 of the prototype's values,
 * not the plan's 0.963, so that the calibrated corner of the filter with the
 * extracted integrator sits near 4.0 MHz at every corner; the replica's R_rep
 * keeps the unscaled R1. lrc_bank.sp is included again for the coupling banks,
@@ -35,30 +35,30 @@ xint3  s3p s3n outp outn b3 b2 b1 b0 vcm ib3 vdd vss lrc_integrator
 * ----------------------------------------------------------------------------
 * Into int1
 * ----------------------------------------------------------------------------
-xrinp  inp  s1p  vss sky130_fd_pr__res_high_po w=1.41 l=29.72   $ R_in 7.12 kOhm, R1/2 for 0 dB
-xrinn  inn  s1n  vss sky130_fd_pr__res_high_po w=1.41 l=29.72
-xr11p  o1p  s1n  vss sky130_fd_pr__res_high_po w=1.41 l=60.64   $ R1 14.25 kOhm, source termination
-xr11n  o1n  s1p  vss sky130_fd_pr__res_high_po w=1.41 l=60.64
-xr21p  o2p  s1n  vss sky130_fd_pr__res_high_po w=1.41 l=40.87   $ R1/1.47, 9.69 kOhm
-xr21n  o2n  s1p  vss sky130_fd_pr__res_high_po w=1.41 l=40.87
+xrinp  inp  s1p  vss sky130_fd_pr__res_high_po w=1.41 l=29.23   $ R_in 7.01 kOhm, R1/2 for 0 dB
+xrinn  inn  s1n  vss sky130_fd_pr__res_high_po w=1.41 l=29.23
+xr11p  o1p  s1n  vss sky130_fd_pr__res_high_po w=1.41 l=59.65   $ R1 14.02 kOhm, source termination
+xr11n  o1n  s1p  vss sky130_fd_pr__res_high_po w=1.41 l=59.65
+xr21p  o2p  s1n  vss sky130_fd_pr__res_high_po w=1.41 l=40.20   $ R1/1.47, 9.54 kOhm
+xr21n  o2n  s1p  vss sky130_fd_pr__res_high_po w=1.41 l=40.20
 xc31p  s1p  outp b3 b2 b1 b0 vcm vdd vss lrc_bankc              $ C_c from int3
 xc31n  s1n  outn b3 b2 b1 b0 vcm vdd vss lrc_bankc
 
 * ----------------------------------------------------------------------------
 * Into int2
 * ----------------------------------------------------------------------------
-xr12p  o1p  s2p  vss sky130_fd_pr__res_high_po w=1.41 l=50.35   $ 1.47 R2, 11.88 kOhm
-xr12n  o1n  s2n  vss sky130_fd_pr__res_high_po w=1.41 l=50.35
-xr32p  outp s2n  vss sky130_fd_pr__res_high_po w=1.41 l=50.35
-xr32n  outn s2p  vss sky130_fd_pr__res_high_po w=1.41 l=50.35
+xr12p  o1p  s2p  vss sky130_fd_pr__res_high_po w=1.41 l=49.53   $ 1.47 R2, 11.69 kOhm
+xr12n  o1n  s2n  vss sky130_fd_pr__res_high_po w=1.41 l=49.53
+xr32p  outp s2n  vss sky130_fd_pr__res_high_po w=1.41 l=49.53
+xr32n  outn s2p  vss sky130_fd_pr__res_high_po w=1.41 l=49.53
 
 * ----------------------------------------------------------------------------
 * Into int3
 * ----------------------------------------------------------------------------
-xr23p  o2p  s3p  vss sky130_fd_pr__res_high_po w=1.41 l=40.87   $ R1/1.47
-xr23n  o2n  s3n  vss sky130_fd_pr__res_high_po w=1.41 l=40.87
-xr33p  outp s3n  vss sky130_fd_pr__res_high_po w=1.41 l=60.64   $ R1, load termination
-xr33n  outn s3p  vss sky130_fd_pr__res_high_po w=1.41 l=60.64
+xr23p  o2p  s3p  vss sky130_fd_pr__res_high_po w=1.41 l=40.20   $ R1/1.47
+xr23n  o2n  s3n  vss sky130_fd_pr__res_high_po w=1.41 l=40.20
+xr33p  outp s3n  vss sky130_fd_pr__res_high_po w=1.41 l=59.65   $ R1, load termination
+xr33n  outn s3p  vss sky130_fd_pr__res_high_po w=1.41 l=59.65
 xc13p  s3p  o1p  b3 b2 b1 b0 vcm vdd vss lrc_bankc              $ C_c from int1
 xc13n  s3n  o1n  b3 b2 b1 b0 vcm vdd vss lrc_bankc
 

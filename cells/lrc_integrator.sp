@@ -14,8 +14,8 @@ xcmfb  outp   outn   vcm   cmc   ib   vdd  vss                    lrc_cmfb
 * ----------------------------------------------------------------------------
 * Phase lead and banks
 * ----------------------------------------------------------------------------
-xrcp   sump   leadp  vss   sky130_fd_pr__res_high_po w=5.73 l=3.14    $ R_c, 250 Ohm, for the op-amps' 100 to 130 MHz in place
-xrcn   sumn   leadn  vss   sky130_fd_pr__res_high_po w=5.73 l=3.14
+xrcp   sump   leadp  vss   sky130_fd_pr__res_high_po w=5.73 l=5.12    $ R_c, 360 Ohm, for the op-amps' 80 to 120 MHz in place
+xrcn   sumn   leadn  vss   sky130_fd_pr__res_high_po w=5.73 l=5.12
 xbankp leadp  outn   b3 b2 b1 b0  vcm  vdd  vss                  lrc_bank
 xbankn leadn  outp   b3 b2 b1 b0  vcm  vdd  vss                  lrc_bank
 

@@ -95,15 +95,15 @@ Cw5  co     vss   10f
 
 .subckt lrc_replica_bank vi_enb rep_rst t3 t2 t1 t0 vcap vss
 
-* fixed part, 13 units and a trim, 14.74 units with the vcap load
-* The trim sets the fixed part 0.23 unit above the half-unit rounding point,
+* fixed part, 13 units and a trim, 14.82 units with the vcap load
+* The trim sets the fixed part 0.32 unit above the half-unit rounding point,
 * because the op-amps' bandwidth error leaves a slow part lower than a fast
 * one. The shift is larger at the slow code 1/2 boundary than at the fast
 * ones (0.9 % against 0.55 % for 0.15 unit), which evens the corner errors
 * on both sides of each boundary. A change of the Vth/Vref ratio would move
 * every boundary by the same share.
 XCF  vcap   vss   sky130_fd_pr__cap_mim_m3_1           w=10.75 l=10.75 mult=13 m=13                          $ the filter's unit, as its fixed part
-XCT  vcap   vss   sky130_fd_pr__cap_mim_m3_1           w=8.32 l=8.32                                         $ trim, fixed part 14.74 units at tt with the vcap load
+XCT  vcap   vss   sky130_fd_pr__cap_mim_m3_1           w=8.90 l=8.90                                         $ trim, fixed part 14.82 units at tt with the vcap load
 
 * binary units, the filter's unit capacitor
 * An m group shares one mismatch draw, and mult shrinks it to m separate units.

@@ -63,8 +63,8 @@ BANKS        = {"xbankp": ("leadp", "outn"), "xbankn": ("leadn", "outp")}
 
 RES = {
     # name              w      l      segments  ends
-    "xrcp":          (5.73,  3.14,  1,        ("sump", "leadp")),
-    "xrcn":          (5.73,  3.14,  1,        ("sumn", "leadn")),
+    "xrcp":          (5.73,  5.12,  1,        ("sump", "leadp")),
+    "xrcn":          (5.73,  5.12,  1,        ("sumn", "leadn")),
     "xamp/xrcs":     (0.35,  30,    2,        ("xamp/stack", "xamp/tail")),
     "xamp/xrbp":     (0.35,  200,   10,       ("xamp/nsink", "xamp/sinkp")),
     "xamp/xrbn":     (0.35,  200,   10,       ("xamp/nsink", "xamp/sinkn")),
