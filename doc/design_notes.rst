@@ -236,6 +236,24 @@ its fix. Figures name the run that made them. Every figure here comes from the s
      - The 2 ns step limit stays. The ramp then takes 4970 time points and 86 s, and the clock
        starts at the end of the ramp, not 1 us before it.
 
+   * - In the first cut's mismatch run at ss_cold, samples 8, 14, 16 and 20 sat in ngspice's
+       transient operating point for over 40 minutes, and sample 13 found code 3 (3.776 MHz).
+     - Those operating points fell back to a transient with the kit-cell logic, the comparator's
+       SR latch undefined at DC and the weak bias start-up.
+     - With the RTL view, the SR latch cleared while the replica is idle and the stronger
+       start-up (rows above), every operating point converges without the fallback. In the
+       sign-off run samples 8, 13, 14, 16 and 20 found code 2 (3.950 to 3.957 MHz, 0.78 to
+       0.90 dB). Sample 13's decision margins (comparator offset, V/I offset, mirror and replica
+       bank mismatch) were not taken apart.
+   * - Twice in about 700 runs of RTL-view decks (cal at ss_cold and at tt, each beside other
+       runs) vi_en never rose and the deck failed. Neither reproduced: the same deck passed 3
+       times and 40 times afterwards.
+     - Not found. valgrind shows reads of uninitialised values in ngspice's digital code models
+       (digital.cm, which holds d_cosim and the bridges) at the first events of a small d_cosim
+       deck, which could lose an input edge such as rst_n or cal_en rising.
+     - None yet. Every RTL-view deck fails at once when vi_en never rose, so such a run shows as
+       a failure and not as a wrong figure.
+
 1.5 Drawn integrator and its extraction
 ---------------------------------------
 
@@ -278,11 +296,23 @@ its fix. Figures name the run that made them. Every figure here comes from the s
      - The extraction adds capacitance to the op-amps' nodes, so the integrators' excess phase
        grows, and the phase lead was sized for 150 MHz where the op-amps give 100 to 130 MHz in
        place.
-     - R_c of 250 Ohm in place of 200 Ohm (ripple 0.75 dB at ss_cold), the ladder resistors
-       scaled by 0.988 more (0.951 of the prototype in all), and the replica's trim raised by
-       0.08 unit. The slow boundary then lies between 21 C (code 2, 3.877 MHz) and 22 C (code 1,
-       4.123 MHz), the fast ones give -0.6 to +2.8 %, and the five corners lie within 0.6 % of
-       4.0 MHz (cal, extracted integrator).
+     - First R_c of 250 Ohm with the ladder and the replica's trim centred again. This was
+       overtaken by the two rows below.
+   * - dm_loop with the extracted integrator gave 41.2 deg at ff_cold, 42.3 deg at ff_hot and
+       45.3 deg at tt, against 60.5 deg at tt on the schematic.
+     - The wiring adds about 0.15 pF to each first-stage output and 0.55 pF to each output
+       (Magic's netlist), where the schematic's estimates were 5 fF and 15 fF. The output pole
+       moved down towards the crossing.
+     - Nulling resistor 2.1 kOhm in place of 1.3 kOhm and Miller capacitor 1.16 pF in place of
+       0.81 pF (found on the extraction with the two values changed, then drawn). dm_loop then
+       gives 56.7 to 66.7 deg at the five corners and 58.7 deg at the crossed ones, with loop
+       crossings of 57 to 98 MHz.
+   * - With the larger Miller capacitor the ripple reached 1.05 dB at ss_hot.
+     - Less op-amp bandwidth, so more excess phase in each integrator.
+     - R_c of 360 Ohm (1/(2 pi GBW C_I) for about 90 MHz), the ladder resistors at 0.936 of the
+       prototype (0.963 in the plan), and the replica's trim at 8.90 um. The corners then lie
+       within 1.5 % of 4.0 MHz with at most 0.77 dB of ripple (cal, extracted integrator), and
+       the boundaries are in section 3.
 
 1.6 Crossed corners
 -------------------
@@ -302,9 +332,12 @@ its fix. Figures name the run that made them. Every figure here comes from the s
        25 MHz. The offset came from the pair's tail and the CMFB's tails in a ratio that their
        drain voltages upset by 5 to 10 %.
      - The pair's tail is 24 units in place of 25, and the CMFB's degeneration is 60 kOhm in
-       place of 20 kOhm. The loop then has 54.0 and 55.7 deg at those corners and 73 to 77 deg
-       at the locked ones, and the output common mode lies within 33 mV of vcm at the locked
-       corners (powerup bench, schematic).
+       place of 20 kOhm. On the schematic the loop then had 54.0 and 55.7 deg at those corners
+       and 73 to 77 deg at the locked ones, and the output common mode lay within 33 mV of vcm
+       at the locked corners (powerup bench). With the drawn integrator and its compensation
+       (section 1.5) it has 66.6 and 68.0 deg there and 79.9 to 83.3 deg at the locked corners.
+       The two corners stay in sign-off in signoff/limner-rc-crossed.toml (rows pm_cm_crossed
+       and pm_dm_crossed).
 
 2. Run time
 ===========
@@ -312,9 +345,10 @@ its fix. Figures name the run that made them. Every figure here comes from the s
 The corner and mismatch runs of the calibration and the two-tone benches run the search logic as
 RTL through ngspice's d_cosim, with the analog blocks and the logic's boundary at transistor
 level (cells/lrc_search_rtl.sp). The kit-cell netlist of the same RTL runs in the startup bench at
-every corner, in the idle bench at tt, and in the cosim bench at tt beside the RTL view. The
-table gives the CPU time of single runs, each from ``signoff sim signoff/limner-rc.toml BENCH
---corner C --samples 0`` on the schematic, with other runs sharing the machine.
+every corner, in the idle bench at tt, and in the cosim bench at tt beside the RTL view. Every row
+of the filter simulates the extracted integrator, reduced as section 1.5 gives. The table gives
+the CPU time of single runs, each from ``signoff sim signoff/limner-rc.toml BENCH --corner C
+--samples 0``.
 
 .. list-table::
    :header-rows: 1
@@ -323,32 +357,36 @@ table gives the CPU time of single runs, each from ``signoff sim signoff/limner-
    * - Run
      - CPU time
      - Result
-   * - cal, RTL view, tt
-     - 27 s (55 s for the two runs of the bench)
-     - code 6, 4.038 MHz
-   * - cal, RTL view, ss_cold
-     - 26 s (51 s for two); 41 s a run on average over the 42 runs of the 40-sample run on 4
-       cores beside three other jobs
+   * - cal, RTL view, ss_cold, extracted integrator, alone on the machine
+     - 83 s for the bench's two runs (ss_cold and ss_cold at 10 C), about 42 s a run
+     - code 2, 3.954 MHz
+   * - cal, RTL view, ss_cold, schematic, before the layout
+     - 26 s a run (51 s for two)
      - code 2, 3.995 MHz
    * - cal, kit-cell view, ss_cold, before the RTL view (commit d995faa)
      - 9 min 19 s
      - code 2, 3.995 MHz
-   * - startup, kit-cell view, ss_cold, clock from the end of the ramp, 2 ns step
-     - 6 min 46 s
+   * - startup, kit-cell view, ss_cold, extracted integrator, clock from the end of the ramp
+     - 7 min 15 s, beside the crossed-corner runs
      - 46 cycles, codes 2 and 2, 0.15 us
    * - startup, kit-cell view, tt, before (commit d995faa)
      - 16 min
      - 46 cycles
    * - idle, kit-cell view, tt, 12 clocked cycles with the logic idle
-     - 46 s
+     - 46 s (schematic)
      - 2.02 mA
    * - cosim, both views, tt
-     - 3 min 36 s
+     - 3 min 36 s (schematic)
      - codes 6 and 6, windows 49.928 and 49.923 ns
 
 The target of 90 s for a cal run at ss_cold on one core is met. The attempts that preceded the
-RTL view (KLU, 1 ns clock edges, looser tolerances, trtol) are in the history of this file; the
-kit-cell logic alone took about 230 s of each cal run.
+RTL view (KLU, 1 ns clock edges, looser tolerances, trtol) and their figures are in this file's
+history; the kit-cell logic alone took about 230 s of each cal run.
+
+``.ci/run`` on a clean clone of commit 69fe1d6, with an empty HOME on this machine's 8 cores, ended
+with exit 0 after 16 min 35 s of wall time and 113.7 CPU minutes (6778 s user, 46 s system):
+SIGNOFF OPEN for limner-rc with every failing item on the pending list, and SIGNOFF PASS for
+lrc_integrator and limner-rc-crossed. Its CPU time would take about 57 minutes on 2 cores.
 
 3. Calibration over temperature
 ===============================
@@ -397,12 +435,12 @@ The table gives the corner on both sides of each boundary after the change, on t
 Near a boundary the decision is uncertain over about 1.5 C (about 0.07 % of RC): with the first
 try, 27 C found code 1 and 28.5 C code 2.
 
-The extracted integrator and the larger phase lead (section 1.5) moved every corner down, and the
-placement was centred again on them: the ladder resistors by 0.988, which moves every corner
-without moving a boundary, and the trim by 0.08 unit more (8.32 um), which moves the slow
-boundary more than the fast ones. The next table gives the corners on both sides of each boundary
-with the extracted integrator (``signoff sim signoff/limner-rc.toml cal --corner ss_hot|ff_hot
---samples 0 --at temp=...``).
+The extracted integrator, the Miller compensation and the larger phase lead (section 1.5) moved
+every corner down, and the placement was centred again on them: the ladder resistors, which move
+every corner without moving a boundary, and the trim to 8.90 um, 0.32 unit above the half-unit
+rounding point, which moves the slow boundary more than the fast ones. The next table gives the
+corners on both sides of each boundary with the extracted integrator (``signoff sim
+signoff/limner-rc.toml cal --corner ss_hot|ff_hot --samples 0 --at temp=...``).
 
 .. list-table::
    :header-rows: 1
@@ -413,17 +451,119 @@ with the extracted integrator (``signoff sim signoff/limner-rc.toml cal --corner
      - Lower code side
      - Higher code side
    * - slow, code 1/2
-     - 21 to 22 C
-     - code 1 at 22 C, 4.123 MHz (+3.08 %)
-     - code 2 at 21 C, 3.877 MHz (-3.07 %)
+     - 4 to 13 C
+     - code 1 at 7 C, 4.125 MHz (+3.1 %)
+     - code 2 at 10 C, 3.874 MHz (-3.1 %)
    * - fast, code 13/14
-     - -25 to -20 C
-     - code 13 at -20 C, 4.103 MHz (+2.59 %)
-     - code 14 at -25 C, 3.975 MHz (-0.63 %)
+     - -35 to -30 C
+     - code 13 at -30 C, 4.103 MHz (+2.6 %)
+     - code 14 at -35 C, 3.974 MHz (-0.6 %)
    * - fast, code 12/13
-     - 50 to 55 C
-     - code 12 at 55 C, 4.114 MHz (+2.85 %)
-     - code 13 at 50 C, 3.969 MHz (-0.77 %)
+     - 45 to 50 C
+     - code 12 at 50 C, 4.110 MHz (+2.7 %)
+     - code 13 at 45 C, 3.964 MHz (-0.9 %)
 
-Row f3db_ss_mid runs the slow process at 21 C. ``make boundary`` runs 8 mismatch samples there
-(the first 8 seeds of mc_yield); its runs are recorded in section 4.
+Between 4 C and 13 C the slow process found code 2 at 4 C and 10 C and code 1 at 7 C and 13 C,
+so near this boundary the decision is uncertain over some 9 C (about 0.4 % of RC), more than the
+1.5 C seen on the schematic. Row f3db_ss_mid runs the slow process at 10 C, the lowest corner
+found there. ``make boundary`` runs 8 mismatch samples there (the first 8 seeds of mc_yield); its
+runs are recorded in section 4.
+
+4. Recorded runs outside sign-off
+=================================
+
+These runs are make targets that CI does not run. Every figure below comes from the filter with
+the extracted integrator, the other blocks on their schematics, and the logic as RTL.
+
+``make crossed`` ran each block's shortest bench and the whole calibration at eight crossed
+corners (benches/crossed.toml). The table gives the figures that rows judge at the locked corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 10 10 10 10 10 15
+
+   * - Corner
+     - cal code, MHz
+     - ripple dB
+     - pm_dm deg
+     - pm_cm deg
+     - pm_vi deg
+     - bank ns
+     - powerup mV
+   * - ss, -40 C, 1.98 V, high skew
+     - 2, 3.952
+     - 0.64
+     - 52.8
+     - 86.7
+     - 58.1
+     - 0.035
+     - 18.1
+   * - ff, 85 C, 1.62 V, low skew
+     - 12, 4.030
+     - 0.58
+     - 59.4
+     - 72.0
+     - 66.2
+     - 0.056
+     - 35.1
+   * - ss, -40 C, 1.62 V, low skew
+     - 14, 4.036
+     - 0.60
+     - 58.9
+     - 68.0
+     - 62.3
+     - 0.122
+     - 25.5
+   * - ss, 85 C, 1.62 V, low skew
+     - 12, 4.082
+     - 0.59
+     - 58.7
+     - 66.6
+     - 65.2
+     - 0.071
+     - 83.3
+   * - ff, -40 C, 1.98 V, high skew
+     - 2, 3.894
+     - 0.67
+     - 57.4
+     - 86.8
+     - 60.0
+     - 0.019
+     - 31.5
+   * - ff, 85 C, 1.62 V, high skew
+     - 1, 3.897
+     - 0.83
+     - 67.0
+     - 82.5
+     - 66.6
+     - 0.070
+     - 0.8
+   * - sf, -40 C, 1.62 V
+     - 7, 3.943
+     - 0.61
+     - 63.2
+     - 81.2
+     - 62.1
+     - 0.064
+     - 14.9
+   * - fs, -40 C, 1.62 V
+     - 7, 3.926
+     - 0.56
+     - 61.4
+     - 74.5
+     - 63.5
+     - 0.167
+     - 15.8
+
+Every operating point converged without the transient fallback, the comparator decided within
+1.03 ns, and the V/I loop settled within 0.15 us with -0.15 to -0.21 % of error at every one of
+them. The common-mode loop's figures at ss with the low skew are those that failed before the
+change in section 1.6.
+
+``make wells`` ran the cal bench with every isolated p-well junction in place. At ss_cold it found
+code 2, 3.953 MHz and 0.761 dB of ripple, and at ff_hot code 12, 4.027 MHz and 0.595 dB, against
+3.954 MHz, 0.770 dB and 4.027 MHz, 0.595 dB without them in the sign-off run.
+
+``make boundary`` ran 8 mismatch samples of the slow process at 10 C. Four found code 2 (3.873 to
+3.881 MHz) and four code 1 (4.115 to 4.128 MHz), with ripple from 0.64 to 0.89 dB, and all 8
+passed.

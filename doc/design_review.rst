@@ -257,6 +257,8 @@ capacitor skew. Each block's shortest bench and the whole calibration also ran a
 cross them within the specification's ranges: slow and cold at the high supply, fast and hot at
 the low supply, each process against the other skew, and sf and fs cold at the low supply
 (``make crossed``, benches/crossed.toml). The common-mode loop missed 45 deg at ss with the low
-skew (41.8 and 43.5 deg). The pair's tail and the CMFB's degeneration were changed, the loop now
-has about 54 deg there, and the case stays in ``make crossed``. Every other bench held its row
-there. The runs are recorded in ``doc/design_notes.rst`` sections 1.6 and 4.
+skew (41.8 and 43.5 deg). The pair's tail and the CMFB's degeneration were changed, and the loop
+now has 66.6 and 68.0 deg there with the drawn integrator. Those two corners stay in sign-off as
+the configuration signoff/limner-rc-crossed.toml, with rows pm_cm_crossed and pm_dm_crossed. Every
+other bench held its row at the crossed corners. The runs are recorded in ``doc/design_notes.rst``
+sections 1.6 and 4.

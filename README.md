@@ -6,7 +6,9 @@ mobile-TV receiver, on SKY130. It is a third-order elliptic active-RC low-pass f
 set at every power-up by a master-slave calibration: a replica RC is charged for one period of the
 20 MHz clock, a StrongARM comparator judges it against a ratiometric threshold, and a 4-bit
 successive-approximation search picks the code of the MIM capacitor banks. The same code then
-switches the banks of all three integrators and both coupling capacitors.
+switches the banks of all three integrators and both coupling capacitors. One integrator (op-amp,
+common-mode feedback and both banks) is drawn, and every row of the filter simulates its extracted
+netlist.
 
 ## 1. Block diagram
 
@@ -23,71 +25,92 @@ The signal path is on top and the calibration loop underneath.
    | lrc_bias: constant-gm bias with start-up and enable (en)                |
    | lrc_replica: V/I loop (Vref / R_rep) -> cascoded mirror -> replica bank |
    |   vcap, vth -> lrc_comparator (StrongARM and SR latch) -> cmp           |
-   | lrc_cal (kit cells): en hold, SAR search, override mux, cal_done        |
+   | lrc_search (RTL or kit cells) behind kit-cell buffers, override mux     |
    +----- clk  rst_n  en  cal_en  code_ovr  code_in3..0  cal_done  code3..0 -+
 ```
 
 ## 2. Results
 
-The table gives the figures of single-bench runs of this tree, each
-`signoff sim signoff/limner-rc.toml BENCH --corner C --samples 0`. Every figure comes from the
-schematic, with the search logic as kit cells at transistor level. No block is drawn yet, so no
-figure comes from an extracted layout, and the Verilog-A model is not built yet. After a whole
-`signoff run`, `build/signoff/limner-rc/spec/table.md` holds every figure.
+The table gives the figures of the clean-clone `.ci/run` of commit 69fe1d6 (its whole
+`signoff run`). Every figure comes from the filter with the extracted integrator in place, the other
+blocks on their schematics, and the search logic as RTL through d_cosim, except the startup, idle
+and cosim benches, which run the logic as kit cells at transistor level. The noise row is a stretch
+row and gates nothing. No figure comes from a model yet.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| Row (bench) | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |-----|-------|----|---------|--------|---------|--------|
 | Calibrated code (cal) | | 6 | 2 | 1 | 14 | 12 |
-| Calibrated -3 dB corner, MHz (cal) | 3.8 to 4.2 | 4.038 | 3.995 | 3.996 | 4.006 | 4.051 |
-| Passband ripple to 3.2 MHz, dB (cal) | 1.0 or less | 0.56 | 0.74 | 0.73 | 0.55 | 0.54 |
-| Attenuation at 8 MHz, dB (cal) | 28 or more | 49.6 | 54.3 | 54.1 | 45.6 | 43.2 |
+| Calibrated -3 dB corner, MHz (cal) | 3.8 to 4.2 | 4.002 | 3.954 | 3.955 | 3.982 | 4.027 |
+| Passband ripple to 3.2 MHz, dB (cal) | 1.0 or less | 0.55 | 0.77 | 0.76 | 0.61 | 0.59 |
+| Attenuation at 8 MHz, dB (cal) | 28 or more | 45.3 | 57.2 | 57.5 | 41.3 | 39.9 |
 | Calibration done, cycles (cal) | 64 or less | 46 | 46 | 46 | 46 | 46 |
+| Input-referred IM3, dB (im3) | 55 or more | 88.1 | 77.3 | 83.0 | 93.3 | 97.9 |
 | Power-up cycles from a 10 us ramp (startup) | 64 or less | 46 | 46 | 46 | 46 | 46 |
-| Power-up code against a settled search (startup) | equal | 6, 6 | 2, 2 | 1, 1 | 14, 14 | 12, 12 |
-| Bias settling after the ramp, us (startup) | 1 or less | 0.11 | 0.15 | 0.15 | 0.08 | 0.11 |
-| Input-referred IM3, dB (im3) | 55 or more | 100.0 | 88.3 | 94.0 | 106.1 | 110.6 |
-| Idle supply current, mA (idle) | 4.0 or less | 2.02 | | | | |
-| Differential loop phase margin, deg (dm_loop) | 45 or more | 61.2 | | | | |
-| Common-mode loop phase margin, deg (cm_loop) | 45 or more | 63.8 | | | | |
-| V/I loop phase margin, deg (vi_loop) | 45 or more | 63.4 | | | | |
-| Output noise, uVrms (noise, stretch) | 120 or less | 102.9 | | | | |
+| Power-up code against a settled search (startup) | equal | 0 | 0 | 0 | 0 | 0 |
+| Bias settling after the ramp, us (startup) | 1 or less | 0.11 | 0.15 | 0.14 | 0.09 | 0.11 |
+| Differential loop margin, deg (dm_loop) | 45 or more | 60.4 | 66.7 | 62.2 | 56.7 | 57.5 |
+| Common-mode loop margin, deg (cm_loop) | 45 or more | 82.7 | 81.5 | 79.9 | 83.3 | 82.3 |
+| V/I loop margin, deg (vi_loop) | 45 or more | 63.4 | 61.3 | 64.7 | 60.6 | 64.5 |
+| Output common mode after vcm late, mV (powerup) | 100 or less | 6.7 | 3.6 | 32.7 | 28.7 | 8.9 |
+| Bank switch R_on x C_bit, ns (bank) | 0.2 or less | 0.040 | 0.153 | 0.090 | 0.016 | 0.026 |
+| Reset switch R_on x C_rep, ns (replica) | 0.5 or less | 0.163 | 0.180 | 0.259 | 0.078 | 0.160 |
+| Input-referred noise, uVrms (noise, stretch) | 120 or less | 105.3 | 97.8 | 125.9 | 85.3 | 109.5 |
 
-The slow process at 15 C, between the two slow corners, finds code 2 and a corner of 3.906 MHz.
-The IM3 figures at ss_cold, ss_hot and ff_cold come from an earlier whole run (commit 22d435d),
-before the reset of the replica was moved out of the decide cycle; the code that the tone run
-holds did not change at those corners. Blank cells were not run alone; the whole `signoff run`
-covers them. In a clean-clone run of commit c5431cf, stopped after 79 minutes, 25 of the 26
-mismatch samples at ss_cold that had finished found code 2 and met the corner and the ripple
-(samples 19 and 31, which had missed before the reset was moved, among them); sample 13 found
-code 3 and a corner of 3.776 MHz. Samples 8, 14, 16 and 20 were still in ngspice's transient
-operating point after 40 minutes. The row needs 38 of 40, so it is on the pending list.
+The corner of the slow process at 10 C, where it changes between codes 1 and 2, is 3.874 MHz (row
+f3db_ss_mid). At ss_cold all 40 mismatch samples met the corner and the ripple (3.943 to 3.966 MHz,
+0.59 to 0.94 dB, row mc_yield). At tt the idle supply current is 2.02 mA (limit 4 mA), the code
+of the RTL view equals that of the kit-cell logic with their charge windows 0.015 ns apart (cosim),
+the logic bench counts no failure, and the untrimmed output offset has a sigma of 2.57 mV over 40
+samples (stretch, limit 4 mV). The drawn integrator passes DRC and LVS and covers 131,280 um2. The
+two crossed corners that the common-mode loop once failed give 66.6 and 68.0 deg
+(signoff/limner-rc-crossed.toml). `doc/design_notes.rst` records the runs behind the design's
+changes and the recorded runs outside sign-off (crossed corners, p-well junctions, the slow
+boundary), and `doc/design_review.rst` the review's findings with the rows and runs that cover
+them.
+
+The noise stretch row is missed at ss_hot (125.9 uVrms against 120). The Verilog-A model, the
+logic's reset test and OpenROAD flow, two of the four planted faults and the datasheet are not built
+yet, and `signoff/pending` lists them.
 
 ## 3. Use
 
 The project needs the tools of its machine image on the path: `signoff` (the sign-off command),
-ngspice, Yosys with read_slang, and the sky130A kit under `$PDK_ROOT`. Python 3 needs numpy and
-pytest. The measurement scripts need nothing of scipy so far, so it is not installed. Two commands cover normal use:
+ngspice with its vlnggen script, Verilator, Icarus Verilog, Yosys with read_slang, Magic, Netgen,
+KLayout and the klayout module in `$PYTHON_EXE`, and the sky130A kit under `$PDK_ROOT`. Python 3
+needs numpy and pytest. The measurement scripts need nothing of scipy so far, so it is not
+installed. Two commands cover normal use:
 
 | Command | What it does |
 |---------|--------------|
-| `make typ` | synthesises the search logic to kit cells, then runs the calibration and the two-tone benches at typical and prints the code, the corner, the ripple and the IM3 |
+| `make typ` | builds both views of the search logic and the extracted integrator, then runs the calibration and two-tone benches at typical and prints the code, the corner, the ripple and the IM3 |
 | `make test` | builds everything from source, runs the measurement tests, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
-`make corners` runs the calibration and two-tone benches at the five corners, and `make mc` runs 40
-fixed-seed mismatch samples of the calibration at ss_cold. `make core`, `make model`, `make logic`
-and `make datasheet` belong to parts that are not built yet, and say so.
+The other targets are listed below.
+
+| Command | What it does |
+|---------|--------------|
+| `make corners` | the calibration and two-tone benches at the five corners |
+| `make mc` | 40 fixed-seed mismatch samples of the calibration at ss_cold |
+| `make core` | draws the integrator and runs its DRC, LVS, extraction and own row (signoff/lrc_integrator.toml) |
+| `make crossed` | each block's shortest bench and the calibration at eight crossed corners |
+| `make wells` | the calibration with the bank switches' p-well junctions in place, at ss_cold and ff_hot |
+| `make boundary` | 8 mismatch samples of the slow process at its code 1/2 boundary |
+| `make model`, `make logic`, `make datasheet` | parts not built yet, which say so |
 
 Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
-item is on the pending list, which is the state of this first cut.
+item is on the pending list, which is the state of limner-rc today.
 
 ## 4. Files
 
+The folders hold the following.
+
 | Folder | Contents |
 |--------|----------|
-| `cells/` | one hand-written SPICE subcircuit a block, `lrc_top.sp` at the top |
-| `rtl/` | `lrc_cal.sv`, the search logic, and its Yosys script |
-| `benches/` | ngspice decks of every row, and `top_fixture.sp`, the receiver around lrc_top |
-| `scripts/` | the netlist writer for the synthesised logic and the IM3 measurement |
-| `tests/` | pytest tests of the scripts, with their inputs in `tests/cases/` |
-| `signoff/` | the locked limits, the configuration with the project's own rows, and the pending list |
-| `doc/` | the design review and the design notes |
+| `cells/` | one hand-written SPICE subcircuit a block, `lrc_top.sp` at the top, and the RTL view of the search logic for d_cosim |
+| `rtl/` | `lrc_search.sv` (the search), `lrc_cal.sv` (search and override mux), the d_cosim wrapper and the Yosys script |
+| `layout/` | the klayout.db script of the drawn integrator and its plot script |
+| `benches/` | ngspice decks of every row, their fixtures, the logic testbench, and the configurations of the recorded runs |
+| `scripts/` | the kit-cell netlist writer, the extraction reducer, the loop, cosim and logic benches, and the IM3 and log checks |
+| `tests/` | pytest tests of the scripts, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `signoff/` | the locked limits, the configurations with the project's own rows, and the pending list |
+| `doc/` | the design review, the design notes and the layout plot |
