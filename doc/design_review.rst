@@ -160,7 +160,8 @@ run that now covers it.
        cycles after en.
      - logic_tb with a request at every count from 20 to 31 (row logic_bench; 11 failures on the
        old RTL, 0 now). The replica bench's late-enable case prints the first window's charge
-       error with vi_en 100 ns before it (-59 % at tt, +28 % at ff_cold).
+       error with vi_en 100 ns before it (-59 % at tt, +28 % at ff_cold, replica bench on the
+       schematic before the bias start-up was strengthened).
    * - C2
      - The loop, noise and offset benches drove the op-amps from ideal 10 uA sources (146 % of
        lrc_bias at ss_cold), read the margin at the last crossing only, and retyped the ladder
@@ -233,7 +234,8 @@ plan was reviewed once more. The table below keeps its findings.
      - f3db on slow parts between the corners
      - The boundary is centred (C4). rep_rst and strobe leave through equal bridges and equal
        kit buffers.
-     - cosim bench at tt (rows cosim_code and own row cosim_window, 0.009 ns against 0.05).
+     - cosim bench at tt (rows cosim_code and own row cosim_window, 0.015 ns against 0.05 in
+       the clean-clone sign-off run of commit 69fe1d6, extracted integrator).
    * - D4
      - vlnggen exits 0 whatever Verilator or the link did, so a stale or missing library would
        run every whole-circuit bench with the logic's outputs at zero.
