@@ -16,8 +16,6 @@ BUILD   = "build/logic_tb"
 # The bench ends itself by its own watchdog, so this only guards a hung vvp.
 TIMEOUT_S = 300
 
-CLOSING = re.compile(r"failures = (\d+)")
-
 
 class BenchError(Exception):
     pass
@@ -27,15 +25,15 @@ class BenchError(Exception):
 # Closing line
 # ----------------------------------------------------------------------------
 
-def failures(text):
-    """The count of the bench's one closing line 'failures = N'."""
+def closing_count(text, name):
+    """The count of the bench's one closing line 'name = N'."""
     lines = [line.strip() for line in text.splitlines() if line.strip()]
-    closing = [line for line in lines if line.startswith("failures")]
+    closing = [line for line in lines if line.startswith(name)]
     if not closing:
-        raise BenchError("the bench printed no 'failures = N' line, so it did not finish")
+        raise BenchError(f"the bench printed no '{name} = N' line, so it did not finish")
     if len(closing) > 1:
         raise BenchError(f"the bench printed {len(closing)} closing lines")
-    found = CLOSING.fullmatch(closing[0])
+    found = re.fullmatch(re.escape(name) + r" = (\d+)", closing[0])
     if not found:
         raise BenchError(f"garbled closing line: {closing[0]}")
     if lines[-1] != closing[0]:
@@ -43,12 +41,17 @@ def failures(text):
     return int(found.group(1))
 
 
+def failures(text):
+    """The count of the bench's one closing line 'failures = N'."""
+    return closing_count(text, "failures")
+
+
 # ----------------------------------------------------------------------------
 # Compile and run
 # ----------------------------------------------------------------------------
 
-def run(root, sources, build):
-    """Compiles and runs a bench under root, and returns its failure count."""
+def simulate(root, sources, build):
+    """Compiles and runs a bench under root, and returns what it printed."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not on PATH")
@@ -78,7 +81,12 @@ def run(root, sources, build):
     for line in simulated.stdout.splitlines():
         if line.startswith("FAIL"):
             print(line, file=sys.stderr)
-    return failures(simulated.stdout)
+    return simulated.stdout
+
+
+def run(root, sources, build):
+    """Compiles and runs a bench under root, and returns its failure count."""
+    return failures(simulate(root, sources, build))
 
 
 def main():
