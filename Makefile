@@ -20,7 +20,7 @@ CORE_SPICE    := build/extracted/lrc_integrator.spice
 CORE_MERGED   := build/extracted/lrc_integrator_merged.spice
 CORE_CELLS    := $(addprefix cells/,lrc_integrator.sp lrc_opamp.sp lrc_cmfb.sp lrc_bank.sp)
 
-.PHONY: all logic-views typ corners mc boundary crossed wells test pytest signoff pending core model logic datasheet clean
+.PHONY: all logic-views typ corners mc boundary crossed wells test pytest signoff pending core model logic flow datasheet clean
 
 all: logic-views $(CORE_MERGED)
 
@@ -142,11 +142,46 @@ pending:
 	@grep -v '^#' signoff/pending | grep -v '^$$'
 
 # ----------------------------------------------------------------------------
-# Parts not built yet
+# Verilog-A model
+# ----------------------------------------------------------------------------
+# The model bench at the five corners, then at the slow and fast process
+# corners from -40 to 85 C. A temperature run that misses a row is still
+# recorded, so signoff's status is not taken there, and temperature.py fails
+# on a run that printed no figures.
+
+MODEL_OUT   := build/model
+MODEL_TEMPS := -40,-25,-10,5,20,35,50,65,85
+
+model: logic-views $(CORE_MERGED)
+	@mkdir -p $(MODEL_OUT)
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNERS) --samples 0 -j $(CORES) --out $(MODEL_OUT)/corners
+	-$(SIGNOFF) sim $(CONFIG) model --corner ss_hot,ff_hot --at temp=$(MODEL_TEMPS) --samples 0 \
+	  -j $(CORES) --out $(MODEL_OUT)/temperature > $(MODEL_OUT)/temperature.log 2>&1
+	$(PYTHON) model/temperature.py $(MODEL_OUT)/temperature/spec/model --output $(MODEL_OUT)
+
+# ----------------------------------------------------------------------------
+# Logic
 # ----------------------------------------------------------------------------
 
-model logic datasheet:
-	@echo "make $@: this part is not built yet (signoff/pending lists it)"; exit 1
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic_tb logic_reset flow --out build/logic
+
+flow:
+	$(PYTHON) scripts/flow.py
+
+# ----------------------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------------------
+# The tables and plots come from the sign-off runs of every configuration and
+# from make model. A sign-off run already in build/signoff is taken as it is.
+
+DATASHEET_RUN ?= signoff run of $(shell git rev-parse --short HEAD 2>/dev/null || echo "this checkout")
+
+datasheet: model
+	@if [ ! -f build/signoff/limner-rc/spec/values.csv ] || [ ! -f build/signoff/limner-rc-crossed/spec/values.csv ] \
+	  || [ ! -f build/signoff/lrc_integrator/spec/values.csv ]; then $(MAKE) signoff || true; fi
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) scripts/datasheet.py --runs build/signoff --model $(MODEL_OUT) --run-name "the $(DATASHEET_RUN)"
 
 clean:
 	rm -rf build

@@ -119,6 +119,7 @@ let gmin = nomeas
 let g8   = nomeas
 let f3   = nomeas
 let gout = db(v(outp) - v(outn))
+wrdata response.txt gout
 meas ac g0   find gout at=10k
 meas ac gmax max  gout from=10k to=3.2meg
 meas ac gmin min  gout from=10k to=3.2meg
