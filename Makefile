@@ -139,7 +139,7 @@ signoff: logic-views $(CORE_MERGED)
 
 pending:
 	@echo "Open items (signoff/pending):"
-	@grep -v '^#' signoff/pending | grep -v '^$$'
+	@grep -v '^#' signoff/pending | grep -v '^$$' || echo "none"
 
 # ----------------------------------------------------------------------------
 # Verilog-A model
@@ -150,14 +150,24 @@ pending:
 # on a run that printed no figures.
 
 MODEL_OUT   := build/model
+MODEL_OSDI  := $(MODEL_OUT)/lrc_filter.osdi
 MODEL_TEMPS := -40,-25,-10,5,20,35,50,65,85
+MODEL_TT    := $(MODEL_OUT)/corners/spec/model/tt/command.log
 
-model: logic-views $(CORE_MERGED)
-	@mkdir -p $(MODEL_OUT)
+$(MODEL_OSDI): model/lrc_filter.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+# The response at every code and the two-tone sweep run the model with the
+# op-amp and spreads of the tt run.
+model: logic-views $(CORE_MERGED) $(MODEL_OSDI)
+	@rm -rf $(MODEL_OUT)/corners $(MODEL_OUT)/temperature
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNERS) --samples 0 -j $(CORES) --out $(MODEL_OUT)/corners
 	-$(SIGNOFF) sim $(CONFIG) model --corner ss_hot,ff_hot --at temp=$(MODEL_TEMPS) --samples 0 \
 	  -j $(CORES) --out $(MODEL_OUT)/temperature > $(MODEL_OUT)/temperature.log 2>&1
 	$(PYTHON) model/temperature.py $(MODEL_OUT)/temperature/spec/model --output $(MODEL_OUT)
+	$(PYTHON) model/sweeps.py response --bench-log $(MODEL_TT) --osdi $(MODEL_OSDI) --out $(MODEL_OUT)
+	$(PYTHON) model/sweeps.py im3 --bench-log $(MODEL_TT) --osdi $(MODEL_OSDI) --out $(MODEL_OUT)
 
 # ----------------------------------------------------------------------------
 # Logic

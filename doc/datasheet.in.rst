@@ -182,15 +182,39 @@ at 8 and 15 MHz. The third-order product lies at 1 MHz.
 .. image:: datasheet_im3.png
    :alt: Two-tone output spectrum at tt
 
-8. Mismatch
+8. Verilog-A model
+==================
+
+``model/lrc_filter.va`` holds the filter as its equations: three integrators whose op-amps have a
+single pole (A0, GBW), a tanh input stage and a tanh output limit, the phase-lead resistors, the
+ladder resistors scaled by the resistor spread, and the bank and coupling capacitors at the code
+scaled by the capacitor spread. Switches, device and wire parasitics and the common-mode feedback
+are left out. The model bench takes A0 and GBW from the op-amp in place on lrc_bias, the spreads
+from a ladder resistor and a bank unit, and the code from the replica's equation, all at the same
+corner, and compares the model's corner with the transistor filter's at that code (rows
+model_f3db and model_target_code above, and the code map of section 6).
+
+The response at every code comes from the model with the op-amp and spreads of the tt run
+(``make model``). From code 9 up the corner lies below 3.2 MHz, so the ripple to 3.2 MHz includes
+the roll-off there.
+
+@@model_response@@
+
+The two-tone sweep of the model (code 6, tt parameters, tones at 8 and 15 MHz, product at 1 MHz)
+gives the input-referred IM3 below each tone against the tone level. The transistor filter's IM3 at
+150 mV is given in section 5.
+
+@@model_im3@@
+
+9. Mismatch
 ===========
 
 @@samples@@ fixed-seed mismatch samples were run at ss_cold, each a calibration transient and an AC
 run at its code. Their codes range from @@sample_codes@@, their corners from @@sample_f3db@@ and
 their ripple from @@sample_ripple@@.
 
-9. Layout
-=========
+10. Layout
+==========
 
 The drawn core is one integrator (op-amp, common-mode feedback, both banks and phase-lead
 resistors), drawn by ``layout/lrc_integrator.py``. It covers 131,280 um2. DRC and LVS of the

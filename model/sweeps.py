@@ -367,9 +367,23 @@ def levels(text):
     return values
 
 
+def bench_parameters(path):
+    """A0, GBW and the spreads that a model bench run printed."""
+    import model_bench
+    try:
+        figures = model_bench.read_figures(pathlib.Path(path).read_text(errors="replace"),
+                                           ["a0_db", "gbw_mhz", "rspread", "cspread"])
+    except (OSError, model_bench.BenchError) as error:
+        raise argparse.ArgumentTypeError(f"{path}: {error}") from None
+    return {"a0": 10 ** (figures["a0_db"] / 20), "gbw": figures["gbw_mhz"] * 1e6,
+            "rspread": figures["rspread"], "cspread": figures["cspread"]}
+
+
 def arguments(argv):
     parser = argparse.ArgumentParser(description="Sweeps of the Verilog-A filter model")
     parser.add_argument("sweep", choices=["response", "im3"])
+    parser.add_argument("--bench-log", type=bench_parameters, default={},
+                        help="a model bench log whose A0, GBW and spreads replace the defaults")
     for name, value in PARAMETERS.items():
         if name != "code":
             parser.add_argument("--" + name.replace("_", "-"), dest=name, type=float, default=value)
@@ -377,7 +391,12 @@ def arguments(argv):
     parser.add_argument("--levels", type=levels, default=list(LEVELS_MV), help="tone levels, mV peak differential")
     parser.add_argument("--osdi", type=pathlib.Path, default=OSDI)
     parser.add_argument("--out", type=pathlib.Path, default=OUT)
-    return parser.parse_args(argv)
+    args = parser.parse_args(argv)
+    given = {name for name in PARAMETERS if any(word.split("=")[0] == "--" + name.replace("_", "-") for word in argv)}
+    for name, value in args.bench_log.items():
+        if name not in given:
+            setattr(args, name, value)
+    return args
 
 
 def main(argv=None):

@@ -367,6 +367,8 @@ def main(argv):
             "sample_codes":  f"{int(ranges['code'][0])} to {int(ranges['code'][1])}",
             "model_corners": corner_table(model / "corners" / "spec" / "model"),
             "temperature":   csv_table(model / "temperature.csv"),
+            "model_response": csv_table(model / "response.csv"),
+            "model_im3":     csv_table(model / "im3.csv"),
             "temperature_summary": "\n".join(f"- {line}" for line in
                                              (model / "temperature.txt").read_text().splitlines()) + "\n",
         }
