@@ -150,15 +150,17 @@ in the banks 46 cycles after en at every corner, and 22 cycles after a request w
 high. The banks take the code once, at the end of the search.
 
 The code map below comes from the model bench of the same run. The code is the one that the
-replica's equation picks, which equals the code of the calibration run at every corner. The
-target code is the unrounded code that the search rounds, and must lie between 0.5 and 14.5.
+replica's equation picks, and the calibration run's code at the same corner is given beside it.
+The target code is the unrounded code that the search rounds, and must lie between 0.5 and 14.5.
+The op-amp shift is the move of the model's corner from its op-amps' finite gain and bandwidth,
+against the same model with ideal op-amps, which the replica does not see.
 
 @@model_corners@@
 
 The calibrated corner against temperature was run with the model bench at the slow and fast
-process corners (1.62 V with the high skew, 1.98 V with the low skew) from -40 to 85 C
-(``make model``). Both the model's corner and the transistor filter's corner at the same code are
-given.
+process corners (1.62 V with the high skew, 1.98 V with the low skew) from -40 to 85 C by
+``make model`` on the same checkout, after the sign-off run. Both the model's corner and the
+transistor filter's corner (schematic, extracted integrator) at the same code are given.
 
 @@temperature@@
 
@@ -194,8 +196,8 @@ from a ladder resistor and a bank unit, and the code from the replica's equation
 corner, and compares the model's corner with the transistor filter's at that code (rows
 model_f3db and model_target_code above, and the code map of section 6).
 
-The response at every code comes from the model with the op-amp and spreads of the tt run
-(``make model``). From code 9 up the corner lies below 3.2 MHz, so the ripple to 3.2 MHz includes
+The response at every code comes from the model with the op-amp and spreads of its tt run, by
+``make model`` on the same checkout. From code 9 up the corner lies below 3.2 MHz, so the ripple to 3.2 MHz includes
 the roll-off there.
 
 @@model_response@@
@@ -210,8 +212,8 @@ gives the input-referred IM3 below each tone against the tone level. The transis
 ===========
 
 @@samples@@ fixed-seed mismatch samples were run at ss_cold, each a calibration transient and an AC
-run at its code. Their codes range from @@sample_codes@@, their corners from @@sample_f3db@@ and
-their ripple from @@sample_ripple@@.
+run at its code. @@sample_codes@@. Their corners range from @@sample_f3db@@ and their ripple
+from @@sample_ripple@@.
 
 10. Layout
 ==========

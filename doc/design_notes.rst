@@ -339,6 +339,69 @@ its fix. Figures name the run that made them. Every figure here comes from the s
        The two corners stay in sign-off in signoff/limner-rc-crossed.toml (rows pm_cm_crossed
        and pm_dm_crossed).
 
+1.7 Model, logic and flow
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The model bench's transistor filter gave 3.998 MHz at tt and code 6, where the filter
+       bench gives 4.002 MHz from the same netlist.
+     - The bench's own decks ran without ``ngbehavior=hsa``, which the sign-off decks set, and
+       the kit's MIM groups with ``mult`` and ``m`` are read differently without it.
+     - The model bench writes the same ngspice initialisation as the co-simulation bench, and
+       its transistor filter then gives 4.0024 MHz, as the filter bench does.
+   * - A transient of the model with op-amps of 1 GHz or more oscillated near 700 MHz, which
+       no AC analysis showed.
+     - Far above the corner each integrator's feedback is R_c alone, so each coupling bank
+       drives the other integrator's output with a gain of s C_c R_c, and INT1 and INT3 close
+       a loop that reaches unity near 700 MHz.
+     - Transients of ideal op-amps set the model's rlead to 0. The transistor op-amps stay
+       below 130 MHz, where the model's loop is stable up to 800 MHz of GBW.
+   * - The model's two-tone run at code 15 still carried its start-up transient 115 dB below
+       the tones after 2 us.
+     - The lowest corner settles slowest, and the product sits far below the tones.
+     - The model's sweep reads a 4 to 6 us window, and fails where the 1 MHz product lies
+       within 10 dB of the run's own floor in the bins that no product reaches.
+
+1.8 Noise at ss_hot
+-------------------
+
+The noise stretch row is missed at ss_hot, 125.9 uVrms against 120 in the sign-off run of commit
+22adba1 (extracted integrator), and met at the other four corners (85.3 to 109.5 uVrms). A
+breakdown of that run's ``.noise`` (integrated input-referred power from 10 kHz to 4 MHz, by
+device) gives about 40 % to the three op-amps, almost all of it their input pairs (INT1 17 %,
+INT2 14 %, INT3 9 %), and about 58 % to the ladder resistors: the four 1.47 R2 resistors into
+INT2 23 %, the R1/1.47 pairs out of INT2 16 %, R_in 8 %, and the two R1 terminations 11 %. The
+1 kOhm source takes 1 %. Three changes were run on the schematic at ss_hot (noise and dm_loop,
+``--schematic``), where the unchanged design gives 123.5 uVrms and 47.5 deg.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Attempt
+     - Result
+     - Why it was not adopted
+   * - Tail of 30 units in place of 24, loads unchanged
+     - Every integrator latched at its operating point with its outputs 0.73 V off vcm.
+     - The loads cannot carry the larger tail at ss_hot.
+   * - Tail of 30 units and loads of 25 um in place of 20 um
+     - 120.7 uVrms, pm_dm 32.9 deg at ss_hot and 22.6 deg at ff_cold (47.5 and 39.4 deg
+       unchanged, schematic).
+     - 25 % more input-pair current buys 2.3 % of noise and costs 15 to 17 deg of margin, so a
+       new compensation and a redrawn core would be needed.
+   * - Node 2 unscaled (7.95 kOhm into INT2, 14.02 kOhm out of it)
+     - 111.5 uVrms at ss_hot and 86.7 at ss_cold, pm_dm 49.7 deg, IM3 85.6 and 79.7 dB.
+     - Node 2 then peaks at 2.06 times the input near 3.5 MHz in place of 1.4, which takes
+       3.3 dB of in-band headroom at node 2 for 0.9 dB of noise. The scaling stays, and the row
+       stays a missed stretch row with 125.9 uVrms as its best figure on the extracted
+       integrator.
+
 2. Run time
 ===========
 
@@ -383,10 +446,13 @@ The target of 90 s for a cal run at ss_cold on one core is met. The attempts tha
 RTL view (KLU, 1 ns clock edges, looser tolerances, trtol) and their figures are in this file's
 history; the kit-cell logic alone took about 230 s of each cal run.
 
-``.ci/run`` on a clean clone of commit 69fe1d6, with an empty HOME on this machine's 8 cores, ended
-with exit 0 after 16 min 35 s of wall time and 113.7 CPU minutes (6778 s user, 46 s system):
-SIGNOFF OPEN for limner-rc with every failing item on the pending list, and SIGNOFF PASS for
-lrc_integrator and limner-rc-crossed. Its CPU time would take about 57 minutes on 2 cores.
+``.ci/run`` on a clean clone of commit 22adba1, with an empty HOME on this machine's 8 cores, ended
+with exit 0 after 18 min 2 s of wall time and 115.3 CPU minutes (6858 s user, 59 s system), with
+SIGNOFF PASS for limner-rc, limner-rc-crossed and lrc_integrator and an empty pending list. Its
+CPU time would take about 58 minutes on 2 cores, against CI's 120. The model bench at five
+corners, its planted fault, the reset test and the flow added about 1.6 CPU minutes and 1.4 minutes
+of wall time to the run of commit 69fe1d6 (16 min 35 s, 113.7 CPU minutes). ``make datasheet``
+then took 47 s of wall time and 3.6 CPU minutes on the same clone, most of it ``make model``.
 
 3. Calibration over temperature
 ===============================
@@ -567,3 +633,111 @@ code 2, 3.953 MHz and 0.761 dB of ripple, and at ff_hot code 12, 4.027 MHz and 0
 ``make boundary`` ran 8 mismatch samples of the slow process at 10 C. Four found code 2 (3.873 to
 3.881 MHz) and four code 1 (4.115 to 4.128 MHz), with ripple from 0.64 to 0.89 dB, and all 8
 passed.
+
+5. Model, logic and flow
+========================
+
+``make model`` on the clean clone of commit 22adba1, after its ``.ci/run``, ran the model bench at the
+five corners, then at the slow and fast
+process corners from -40 to 85 C, then the model's sweeps with the op-amp and spreads of the tt
+run. The model bench compares the model (``model/lrc_filter.va``) with the transistor filter
+(schematic, extracted integrator) at the code of the replica's equation, and that code equals the
+calibration's code at all five corners. The table gives both corners at the five corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Target code
+     - Transistor corner (MHz)
+     - Model corner (MHz)
+     - Error (%)
+   * - tt
+     - 6
+     - 5.88
+     - 4.002
+     - 4.030
+     - 0.69
+   * - ss_cold
+     - 2
+     - 1.82
+     - 3.954
+     - 3.989
+     - 0.87
+   * - ss_hot
+     - 1
+     - 0.78
+     - 3.955
+     - 3.989
+     - 0.85
+   * - ff_cold
+     - 14
+     - 13.65
+     - 3.982
+     - 3.999
+     - 0.45
+   * - ff_hot
+     - 12
+     - 11.89
+     - 4.027
+     - 4.039
+     - 0.31
+
+The model runs about 0.7 % high, because it leaves out the switches' resistance and the wiring
+capacitance of the extracted integrator. Over temperature the slow process moves from code 2 to
+code 1 between -10 and 5 C by the replica's equation, and the fast process from 14 to 13 between
+-40 and -25 C and from 13 to 12 between 35 and 50 C. The worst corner error over temperature is
++4.05 % on the model and +3.21 % on the transistor filter, both for the slow process at 5 C on
+code 1. The model and the transistor filter differ by 0.31 to 0.92 % at all 18 points. The
+replica's equation leaves out the reset pedestal and the edge skew of the charge window, so it
+puts the slow boundary below 5 C, while the calibration runs of section 3 found it between 4 and
+13 C.
+
+The model's response at every code (tt parameters) runs from 5.622 MHz at code 0 to 2.824 MHz at
+code 15, with 0.50 to 0.56 dB of ripple to 3.2 MHz up to code 8. Its two-tone sweep at code 6
+gives 114.6, 102.6, 90.5, 83.4, 78.4, 71.2 and 66.0 dB of input-referred IM3 at 25, 50, 100, 150,
+200, 300 and 400 mV peak. At 150 mV the transistor filter gives 88.1 dB at tt, so the model's tanh
+input stage is about 5 dB harsher than the transistor pair there.
+
+``make logic`` ran the logic's self-checking bench (0 failures), its Icarus reset test (0 unknown
+outputs over every output bit at each check, during and after reset, over three calibrations, a
+reset in mid-search and all 16 held input combinations) and the OpenROAD flow. The flow placed and
+routed lrc_cal on sky130hd with its slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty
+corners and 140 cells. Timed one corner at a time with a 5 % derate and the flow's own extraction,
+it has no routing, antenna, slew, capacitance or fanout violation, 28.17 ns of worst setup slack
+at the slow corner and 0.111 ns of worst hold slack at the fast corner. The flow's one nominal
+extraction serves both corners. The flow's own KLayout DRC found no violation in one run outside
+the bench.
+
+Four planted faults are each applied to a copy of the project by signoff and must fail their row.
+Three are in signoff/limner-rc.toml. The layout fault is in signoff/lrc_integrator.toml, because
+LVS runs only in that configuration of kind analog. The table gives what each fault made in the
+sign-off run of commit 22adba1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 42 16 20
+
+   * - Fault
+     - Slip
+     - Row or check
+     - Faulted figure
+   * - replica_reset_narrow
+     - the replica's reset switch drawn at 8 um, a quarter of its width
+     - reset_tau
+     - 1.050 ns at ss_hot, 4 of 5 corners over 0.5 ns
+   * - int3_input_long
+     - INT3's input resistors from INT2 drawn at the 1.47 R2 length (49.53 um for 40.20 um)
+     - model_f3db
+     - 6.66 to 7.22 %, every corner over 3 %
+   * - search_drops_last_decision
+     - the search loads its found code from the result register in place of its next value, so the
+       last decision is dropped
+     - logic_bench
+     - 26 failures
+   * - open_bit0_contact
+     - the via3 cuts on the bank's bit-0 top plates left out
+     - LVS of lrc_integrator
+     - 58 layout nets against 56
+

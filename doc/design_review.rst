@@ -11,8 +11,7 @@ limner-rc design review
 
 The plan was reviewed against the specification and the locked limits before any circuit was
 drawn, by working concrete cases through it. The table below keeps each fault that was shown,
-its severity, the fix now in the design, and the bench and row that cover it. A later step is
-named where the covering run does not exist yet.
+its severity, the fix now in the design, and the bench and row that cover it.
 
 .. list-table::
    :header-rows: 1
@@ -29,8 +28,9 @@ named where the covering run does not exist yet.
      - breaks f3db at ss_hot
      - Resistors scaled by 0.963. Fixed part of 15 units (3.56 pF) and a 0.238 pF unit per side,
        placed from the kit's parameters so that ss_hot lands near code 1 and ff_cold near code 14.
-     - cal at ss_hot and ff_cold (rows f3db, code_near_0, code_near_15). The model bench's
-       unrounded code is a later step.
+     - cal at ss_hot and ff_cold (rows f3db, code_near_0, code_near_15). The model bench prints
+       the unrounded target code at every corner (own row model_target_code, 0.5 to 14.5), 0.78
+       at ss_hot and 13.64 at ff_cold in the sign-off run of commit 22adba1.
    * - R2
      - A calibration requested while en is low or the bias is still starting runs without replica
        current and loads a code of 0000 or 1111 with cal_done high.
@@ -56,8 +56,11 @@ named where the covering run does not exist yet.
        by about -1.2 % at ss_hot and +1.0 % at ff_cold.
      - degrades margin
      - Booked per corner. The resistors are centred at tt.
-     - cal at ss_hot and ff_cold. The model bench with and without the op-amp terms is a later
-       step.
+     - cal at ss_hot and ff_cold. The model bench runs the model with and without the op-amp
+       terms at every corner (figure opamp_shift_pct). With the 360 Ohm phase lead the op-amps
+       move the corner by +0.43 % at tt, +0.25 % at ss_hot and +0.53 % at ff_cold, so the spread
+       against tt is -0.18 % and +0.11 %, well inside the booked -1.2 % and +1.0 % (model bench
+       run outside sign-off after commit 22adba1).
    * - R6
      - The mirror current through the reset switch lengthens the charge window by R_on x C_rep,
        which moves over corners.
@@ -131,8 +134,9 @@ design as it stands, and the table below gives its outcome.
      - hides a failing cosim or model
      - Both figures are magnitudes: code_delta is the absolute difference of the codes and
        f3db_err_pct the absolute relative error.
-     - The cosim and model benches are a later step. Their measurement tests will use unequal
-       values in both orders.
+     - cosim bench (row cosim_code) and model bench (row model_f3db). Their measurement tests use
+       unequal values in both orders (tests/test_cosim_bench.py, tests/test_model_bench.py), and
+       the planted fault int3_input_long moves the model's error to 6.7 to 7.2 %.
 
 3. Findings on the first cut
 ============================

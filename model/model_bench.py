@@ -28,6 +28,10 @@ R1_NOMINAL_OHM = 14015.7
 CU_NOMINAL_FF  = 237.62
 
 CLOCK_PERIOD = 50e-9     # s, 20 MHz bench clock, one charge window
+
+# op-amp of the model's run without the op-amp terms
+IDEAL_A0  = 1e7
+IDEAL_GBW = 1e13
 CODES        = 15
 
 SPICEINIT = cosim_bench.SPICEINIT
@@ -232,14 +236,21 @@ def transistor_filter(folder, header, netlist, code):
     return read_figures(simulate(folder, "filter", text), ["f3db_mhz", "ripple_db", "atten8_db"])
 
 
-def model_filter(folder, header, osdi, code, a0, gbw, rspread, cspread):
+def shift_pct(with_terms, without_terms):
+    """The corner's shift from the op-amp terms, against the corner without them."""
+    if not with_terms > 0 or not without_terms > 0:
+        raise BenchError(f"a corner frequency is not positive ({with_terms}, {without_terms})")
+    return 100 * (with_terms / without_terms - 1)
+
+
+def model_filter(folder, header, osdi, code, a0, gbw, rspread, cspread, name="model"):
     values = {"code": code, "a0": f"{a0:.6g}", "gbw": f"{gbw:.6g}",
               "rspread": f"{rspread:.6f}", "cspread": f"{cspread:.6f}"}
     lines = cosim_bench.inline(MODEL_FILTER).splitlines()
     body = set_params("\n".join(lines[1:]), values)
     load = f".control\npre_osdi {osdi}\n.endc"
     text = "\n".join([lines[0], load, f".include {header}", body]) + "\n"
-    return read_figures(simulate(folder, "model", text), ["f3db_mhz", "ripple_db", "atten8_db"])
+    return read_figures(simulate(folder, name, text), ["f3db_mhz", "ripple_db", "atten8_db"])
 
 
 # ----------------------------------------------------------------------------
@@ -262,7 +273,9 @@ def main():
         code = search_code(trip)
         transistor = transistor_filter(folder / "filter", header, netlist, code)
         model = model_filter(folder / "model", header, osdi, code, a0, gbw, rspread, cspread)
+        ideal = model_filter(folder / "model", header, osdi, code, IDEAL_A0, IDEAL_GBW, rspread, cspread, "ideal")
         error = error_pct(model["f3db_mhz"], transistor["f3db_mhz"])
+        shift = shift_pct(model["f3db_mhz"], ideal["f3db_mhz"])
     except (OSError, BenchError) as failure:
         print(f"error: model_bench: {failure}")
         return 1
@@ -280,6 +293,8 @@ def main():
         ("code",               f"{code}"),
         ("f3db_model_mhz",     f"{model['f3db_mhz']:.5f}"),
         ("f3db_transistor_mhz", f"{transistor['f3db_mhz']:.5f}"),
+        ("f3db_ideal_mhz",     f"{ideal['f3db_mhz']:.5f}"),
+        ("opamp_shift_pct",    f"{shift:.4f}"),
         ("ripple_model_db",    f"{model['ripple_db']:.4f}"),
         ("ripple_transistor_db", f"{transistor['ripple_db']:.4f}"),
         ("atten8_model_db",    f"{model['atten8_db']:.3f}"),

@@ -164,11 +164,17 @@ def summarise(values, row_name):
     return least, typical, greatest
 
 
+def status(row, least, greatest):
+    """Whether every value of a row lies within its limits."""
+    met = ("min" not in row or least >= row["min"]) and ("max" not in row or greatest <= row["max"])
+    return "met" if met else "missed"
+
+
 def row_table(rows, values, names=None):
     """An RST list table of rows with their limits, least, typical and greatest values."""
-    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 34 12 9 9 9 7 20", "",
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 32 11 9 9 9 6 7 17", "",
              "   * - Row", "     - Limit", "     - Least", "     - tt", "     - Greatest", "     - Unit",
-             "     - Bench and source"]
+             "     - Status", "     - Bench and source"]
     order = names if names is not None else list(dict.fromkeys(name for name, _, _, _ in values))
     for name in order:
         if name not in rows:
@@ -186,6 +192,7 @@ def row_table(rows, values, names=None):
                   f"     - {number(typical) if typical is not None else ''}",
                   f"     - {number(greatest)}" + (f" ({greatest_where})" if spread else ""),
                   f"     - {row.get('unit', '')}",
+                  f"     - {status(row, least, greatest)}",
                   f"     - {bench}, {SOURCES[bench]}"]
     return "\n".join(lines) + "\n"
 
@@ -201,13 +208,20 @@ def sample_ranges(cal_folder, corner="ss_cold"):
     return len(samples), ranges
 
 
-def corner_table(model_folder):
-    """The model bench's figures at each corner, as an RST list table."""
-    names = ["code", "target_code", "f3db_transistor_mhz", "f3db_model_mhz", "f3db_err_pct", "a0_db", "gbw_mhz",
-             "rspread", "cspread"]
+def codes_text(least, greatest):
+    if least == greatest:
+        return f"Every sample found code {int(least)}"
+    return f"Their codes range from {int(least)} to {int(greatest)}"
+
+
+def corner_table(model_folder, cal_folder):
+    """The model bench's figures at each corner beside the calibration's code, as an RST list table."""
+    names = ["code", "target_code", "f3db_transistor_mhz", "f3db_model_mhz", "f3db_err_pct", "opamp_shift_pct",
+             "a0_db", "gbw_mhz", "rspread", "cspread"]
     lines = [".. list-table::", "   :header-rows: 1", "",
-             "   * - Corner", "     - Code", "     - Target code", "     - Transistor corner (MHz)",
-             "     - Model corner (MHz)", "     - Error (%)", "     - A0 (dB)", "     - GBW (MHz)",
+             "   * - Corner", "     - Code", "     - Calibration's code", "     - Target code", "     - Transistor corner (MHz)",
+             "     - Model corner (MHz)", "     - Error (%)", "     - Op-amp shift (%)", "     - A0 (dB)",
+             "     - GBW (MHz)",
              "     - R spread", "     - C spread"]
     for corner in CORNERS:
         log = pathlib.Path(model_folder) / corner / "command.log"
@@ -215,9 +229,16 @@ def corner_table(model_folder):
             figures = read_figures(log.read_text(errors="replace"), names)
         except OSError as error:
             raise DatasheetError(f"{log}: {error.strerror}") from None
-        lines += [f"   * - {corner}", f"     - {int(figures['code'])}", f"     - {figures['target_code']:.2f}",
+        cal_log = pathlib.Path(cal_folder) / corner / "run.log"
+        try:
+            calibrated = read_figures(cal_log.read_text(errors="replace"), ["code"])["code"]
+        except OSError as error:
+            raise DatasheetError(f"{cal_log}: {error.strerror}") from None
+        lines += [f"   * - {corner}", f"     - {int(figures['code'])}", f"     - {int(calibrated)}",
+                  f"     - {figures['target_code']:.2f}",
                   f"     - {figures['f3db_transistor_mhz']:.3f}", f"     - {figures['f3db_model_mhz']:.3f}",
-                  f"     - {figures['f3db_err_pct']:.2f}", f"     - {figures['a0_db']:.1f}",
+                  f"     - {figures['f3db_err_pct']:.2f}", f"     - {figures['opamp_shift_pct']:+.2f}",
+                  f"     - {figures['a0_db']:.1f}",
                   f"     - {figures['gbw_mhz']:.1f}", f"     - {figures['rspread']:.3f}",
                   f"     - {figures['cspread']:.3f}"]
     return "\n".join(lines) + "\n"
@@ -364,8 +385,8 @@ def main(argv):
             "samples":       f"{count}",
             "sample_f3db":   f"{ranges['f3db_mhz'][0]:.3f} to {ranges['f3db_mhz'][1]:.3f} MHz",
             "sample_ripple": f"{ranges['ripple_db'][0]:.2f} to {ranges['ripple_db'][1]:.2f} dB",
-            "sample_codes":  f"{int(ranges['code'][0])} to {int(ranges['code'][1])}",
-            "model_corners": corner_table(model / "corners" / "spec" / "model"),
+            "sample_codes":  codes_text(*ranges["code"]),
+            "model_corners": corner_table(runs / "limner-rc" / "spec" / "model", runs / "limner-rc" / "spec" / "cal"),
             "temperature":   csv_table(model / "temperature.csv"),
             "model_response": csv_table(model / "response.csv"),
             "model_im3":     csv_table(model / "im3.csv"),

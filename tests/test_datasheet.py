@@ -131,3 +131,16 @@ def test_missing_verdict_fails(tmp_path):
     (tmp_path / "one" / "report.json").write_text('{"name": "one"}')
     with pytest.raises(datasheet.DatasheetError, match="no verdict"):
         datasheet.verdicts(tmp_path, ["one"])
+
+
+def test_sample_codes_are_worded_for_one_code_and_for_a_range():
+    assert datasheet.codes_text(2, 2) == "Every sample found code 2"
+    assert datasheet.codes_text(1, 3) == "Their codes range from 1 to 3"
+
+
+def test_status_in_both_senses():
+    assert datasheet.status(ROWS["f3db"], 3.954, 4.027) == "met"
+    assert datasheet.status(ROWS["f3db"], 3.7, 4.0) == "missed"
+    assert datasheet.status(ROWS["f3db"], 4.0, 4.3) == "missed"
+    assert datasheet.status(ROWS["noise"], 85.3, 125.9) == "missed"
+    assert datasheet.status(ROWS["im3"], 77.3, 97.9) == "met"

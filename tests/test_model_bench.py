@@ -62,6 +62,11 @@ def test_error_is_relative_to_the_transistor_filter_in_both_orders():
     assert model_bench.error_pct(3.9, 4.0) == pytest.approx(2.5, rel=1e-9)
 
 
+def test_opamp_shift_is_signed_against_the_ideal_corner_in_both_orders():
+    assert model_bench.shift_pct(3.9, 4.0) == pytest.approx(-2.5, rel=1e-9)
+    assert model_bench.shift_pct(4.0, 3.9) == pytest.approx(100 * 0.1 / 3.9, rel=1e-9)
+
+
 def test_printed_figures_are_read():
     text = "a0_db = 65.715\nnoise line\n  gbw_mhz =  101.14  \n"
     assert model_bench.read_figures(text, ["a0_db", "gbw_mhz"]) == {"a0_db": 65.715, "gbw_mhz": 101.14}

@@ -8,7 +8,9 @@ set at every power-up by a master-slave calibration: a replica RC is charged for
 successive-approximation search picks the code of the MIM capacitor banks. The same code then
 switches the banks of all three integrators and both coupling capacitors. One integrator (op-amp,
 common-mode feedback and both banks) is drawn, and every row of the filter simulates its extracted
-netlist.
+netlist. A Verilog-A model of the filter takes its op-amp, spreads and code from block runs at each
+corner and carries the long temperature, code and linearity sweeps. The datasheet is
+`doc/datasheet.rst`.
 
 ## 1. Block diagram
 
@@ -31,11 +33,15 @@ The signal path is on top and the calibration loop underneath.
 
 ## 2. Results
 
-The table gives the figures of the clean-clone `.ci/run` of commit 69fe1d6 (its whole
-`signoff run`). Every figure comes from the filter with the extracted integrator in place, the other
-blocks on their schematics, and the search logic as RTL through d_cosim, except the startup, idle
-and cosim benches, which run the logic as kit cells at transistor level. The noise row is a stretch
-row and gates nothing. No figure comes from a model yet.
+The table gives the figures of the clean-clone `.ci/run` of commit 22adba1 (its whole
+`signoff run`), which ended in SIGNOFF PASS for all three configurations. Every figure comes from
+the filter with the extracted integrator in place, the other blocks on their schematics, and the
+search logic as RTL through d_cosim, except the startup, idle and cosim benches, which run the
+logic as kit cells at transistor level, and the model rows, which compare the Verilog-A model with
+that filter. The noise row is a stretch row and gates nothing. The datasheet
+([doc/datasheet.rst](doc/datasheet.rst), section 5) lists every row of the same run with its
+least, typical and greatest value and its source, and gives the code map, the temperature record,
+the mismatch results, the model's sweeps and the plots.
 
 | Row (bench) | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |-----|-------|----|---------|--------|---------|--------|
@@ -45,10 +51,12 @@ row and gates nothing. No figure comes from a model yet.
 | Attenuation at 8 MHz, dB (cal) | 28 or more | 45.3 | 57.2 | 57.5 | 41.3 | 39.9 |
 | Calibration done, cycles (cal) | 64 or less | 46 | 46 | 46 | 46 | 46 |
 | Input-referred IM3, dB (im3) | 55 or more | 88.1 | 77.3 | 83.0 | 93.3 | 97.9 |
+| Model against transistors, corner error, % (model) | 3 or less | 0.69 | 0.87 | 0.85 | 0.45 | 0.31 |
+| Unrounded target code (model) | 0.5 to 14.5 | 5.88 | 1.82 | 0.78 | 13.64 | 11.89 |
 | Power-up cycles from a 10 us ramp (startup) | 64 or less | 46 | 46 | 46 | 46 | 46 |
 | Power-up code against a settled search (startup) | equal | 0 | 0 | 0 | 0 | 0 |
 | Bias settling after the ramp, us (startup) | 1 or less | 0.11 | 0.15 | 0.14 | 0.09 | 0.11 |
-| Differential loop margin, deg (dm_loop) | 45 or more | 60.4 | 66.7 | 62.2 | 56.7 | 57.5 |
+| Differential loop margin, deg (dm_loop) | 45 or more | 60.4 | 66.7 | 62.1 | 56.7 | 57.5 |
 | Common-mode loop margin, deg (cm_loop) | 45 or more | 82.7 | 81.5 | 79.9 | 83.3 | 82.3 |
 | V/I loop margin, deg (vi_loop) | 45 or more | 63.4 | 61.3 | 64.7 | 60.6 | 64.5 |
 | Output common mode after vcm late, mV (powerup) | 100 or less | 6.7 | 3.6 | 32.7 | 28.7 | 8.9 |
@@ -57,28 +65,33 @@ row and gates nothing. No figure comes from a model yet.
 | Input-referred noise, uVrms (noise, stretch) | 120 or less | 105.3 | 97.8 | 125.9 | 85.3 | 109.5 |
 
 The corner of the slow process at 10 C, where it changes between codes 1 and 2, is 3.874 MHz (row
-f3db_ss_mid). At ss_cold all 40 mismatch samples met the corner and the ripple (3.943 to 3.966 MHz,
-0.59 to 0.94 dB, row mc_yield). At tt the idle supply current is 2.02 mA (limit 4 mA), the code
-of the RTL view equals that of the kit-cell logic with their charge windows 0.015 ns apart (cosim),
-the logic bench counts no failure, and the untrimmed output offset has a sigma of 2.57 mV over 40
-samples (stretch, limit 4 mV). The drawn integrator passes DRC and LVS and covers 131,280 um2. The
-two crossed corners that the common-mode loop once failed give 66.6 and 68.0 deg
-(signoff/limner-rc-crossed.toml). `doc/design_notes.rst` records the runs behind the design's
-changes and the recorded runs outside sign-off (crossed corners, p-well junctions, the slow
-boundary), and `doc/design_review.rst` the review's findings with the rows and runs that cover
-them.
+f3db_ss_mid). At ss_cold all 40 mismatch samples met the corner and the ripple (row mc_yield). At
+tt the idle supply current is 2.02 mA (limit 4 mA), the code of the RTL view equals that of the
+kit-cell logic with their charge windows 0.015 ns apart (cosim), and the untrimmed output offset
+has a sigma of 2.57 mV over 40 samples (stretch, limit 4 mV). The logic's self-checking bench
+counts no failure and its Icarus reset test no unknown output. The OpenROAD flow routes lrc_cal
+with no violation, 28.17 ns of worst setup slack and 0.111 ns of worst hold slack over its slow
+and fast corners with a 5 % derate. The drawn integrator passes DRC and LVS and covers
+131,280 um2. The two crossed corners that the common-mode loop once failed give 66.6 and 68.0 deg
+(signoff/limner-rc-crossed.toml). Four planted faults (a narrow replica reset switch, a long
+ladder resistor pair, a search that drops its last decision, and an open via on bit 0 of the
+drawn bank) are each caught. `doc/design_notes.rst` records the runs behind the design's changes
+and the recorded runs outside sign-off, and `doc/design_review.rst` the review's findings with the
+rows and runs that cover them.
 
-The noise stretch row is missed at ss_hot (125.9 uVrms against 120). The Verilog-A model, the
-logic's reset test and OpenROAD flow, two of the four planted faults and the datasheet are not built
-yet, and `signoff/pending` lists them.
+The noise stretch row is missed at ss_hot (125.9 uVrms against 120). It gates nothing, and
+`signoff/pending` lists it with its best figure; `doc/design_notes.rst` (section 1.8) gives its
+breakdown and three recorded attempts.
 
 ## 3. Use
 
 The project needs the tools of its machine image on the path: `signoff` (the sign-off command),
 ngspice with its vlnggen script, Verilator, Icarus Verilog, Yosys with read_slang, Magic, Netgen,
-KLayout and the klayout module in `$PYTHON_EXE`, and the sky130A kit under `$PDK_ROOT`. Python 3
-needs numpy and pytest. The measurement scripts need nothing of scipy so far, so it is not
-installed. Two commands cover normal use:
+KLayout and the klayout module in `$PYTHON_EXE`, OpenVAF, OpenROAD with the OpenROAD flow scripts
+under `$FLOW_HOME`, and the sky130A kit under `$PDK_ROOT`. Python 3 needs numpy and pytest, and
+`make datasheet` also needs matplotlib, which it installs with pip where it is missing. The
+measurement scripts need nothing of scipy so far, so it is not installed. Only a `signoff run`
+that ends in SIGNOFF PASS is signed off. Two commands cover normal use:
 
 | Command | What it does |
 |---------|--------------|
@@ -95,10 +108,12 @@ The other targets are listed below.
 | `make crossed` | each block's shortest bench and the calibration at eight crossed corners |
 | `make wells` | the calibration with the bank switches' p-well junctions in place, at ss_cold and ff_hot |
 | `make boundary` | 8 mismatch samples of the slow process at its code 1/2 boundary |
-| `make model`, `make logic`, `make datasheet` | parts not built yet, which say so |
+| `make model` | the model bench at the five corners, the calibrated corner against temperature at the slow and fast process corners, and the model's response at every code and two-tone sweep, into `build/model` |
+| `make logic` | the logic's self-checking bench, its Icarus reset test and the OpenROAD flow of lrc_cal |
+| `make flow` | the OpenROAD flow alone, into `build/flow` |
+| `make datasheet` | `make model`, then the sign-off runs unless `build/signoff` holds them, then `doc/datasheet.rst` and its plots from `doc/datasheet.in.rst` |
 
-Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
-item is on the pending list, which is the state of limner-rc today.
+SIGNOFF OPEN means that every failing item is on the pending list.
 
 ## 4. Files
 
@@ -109,8 +124,10 @@ The folders hold the following.
 | `cells/` | one hand-written SPICE subcircuit a block, `lrc_top.sp` at the top, and the RTL view of the search logic for d_cosim |
 | `rtl/` | `lrc_search.sv` (the search), `lrc_cal.sv` (search and override mux), the d_cosim wrapper and the Yosys script |
 | `layout/` | the klayout.db script of the drawn integrator and its plot script |
+| `model/` | the Verilog-A filter, its bench against the transistor filter, its sweeps and the temperature record |
+| `flow/` | the OpenROAD flow's configuration, constraints and slack script for lrc_cal |
 | `benches/` | ngspice decks of every row, their fixtures, the logic testbench, and the configurations of the recorded runs |
-| `scripts/` | the kit-cell netlist writer, the extraction reducer, the loop, cosim and logic benches, and the IM3 and log checks |
+| `scripts/` | the kit-cell netlist writer, the extraction reducer, the loop, cosim, logic and flow benches, the IM3 and log checks, and the datasheet writer |
 | `tests/` | pytest tests of the scripts, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, the configurations with the project's own rows, and the pending list |
-| `doc/` | the design review, the design notes and the layout plot |
+| `doc/` | the datasheet with its template and plots, the design review, the design notes and the layout plot |
