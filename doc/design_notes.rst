@@ -703,7 +703,8 @@ gives 114.6, 102.5, 90.5, 83.4, 78.3, 71.1 and 65.9 dB of input-referred IM3 at 
 200, 300 and 400 mV peak. At 150 mV the transistor filter gives 88.1 dB at tt, so the model's tanh
 input stage is about 5 dB harsher than the transistor pair there.
 
-``make logic`` ran the logic's self-checking bench (0 failures), its Icarus reset test (0 unknown
+``make logic`` on the same clean clone (66 s of wall time, 1.5 CPU minutes) ran the logic's
+self-checking bench (0 failures), its Icarus reset test (0 unknown
 outputs over every output bit at each check, during and after reset, over three calibrations, a
 reset in mid-search and all 16 held input combinations) and the OpenROAD flow. The flow placed and
 routed lrc_cal on sky130hd with its slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty
