@@ -27,16 +27,26 @@ xl3    ib3    ib3    0      0      sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.
 * ----------------------------------------------------------------------------
 * Replica and comparator
 * ----------------------------------------------------------------------------
-vvi    vi_en  0      {vdd}
-vrst   rep_rst 0     0
-vstb   strobe 0      0
-vt3    t3     0      0
-vt2    t2     0      0
-vt1    t1     0      0
-vt0    t0     0      0
+* logic levels, each through the 300 Ohm of a kit buffer's output
+vvi    vi0    0      {vdd}
+vrst   rst0   0      0
+vstb   stb0   0      0
+vt3    t30    0      0
+vt2    t20    0      0
+vt1    t10    0      0
+vt0    t00    0      0
+rvi    vi0    vi_en  300
+rrst   rst0   rep_rst 300
+rstb   stb0   strobe 300
+rt3    t30    t3     300
+rt2    t20    t2     300
+rt1    t10    t1     300
+rt0    t00    t0     300
+
 vcap   vcap   0      dc {vdd/4} ac 1
 xrep   vi_en  rep_rst t3    t2     t1     t0     vcap   vth    ibvi   vdd    0  lrc_replica
 xcmp   vcap   vth    strobe vi_en  cmp    vdd    0      lrc_comparator
+xbcmp  cmp    0      0      vdd    vdd    cmpb   sky130_fd_sc_hd__buf_1   $ the logic's cmp buffer in lrc_top
 
 .control
 set num_threads=1

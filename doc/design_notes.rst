@@ -350,20 +350,21 @@ its fix. Figures name the run that made them. Every figure here comes from the s
      - Cause
      - Fix
    * - The model bench's transistor filter gave 3.998 MHz at tt and code 6, where the filter
-       bench gives 4.002 MHz from the same netlist.
+       bench gives 4.002 MHz from the same netlist (extracted integrator, single runs of both
+       benches at tt while the model bench was built).
      - The bench's own decks ran without ``ngbehavior=hsa``, which the sign-off decks set, and
        the kit's MIM groups with ``mult`` and ``m`` are read differently without it.
      - The model bench writes the same ngspice initialisation as the co-simulation bench, and
        its transistor filter then gives 4.0024 MHz, as the filter bench does.
    * - A transient of the model with op-amps of 1 GHz or more oscillated near 700 MHz, which
-       no AC analysis showed.
+       no AC analysis showed (model runs of the sweep script).
      - Far above the corner each integrator's feedback is R_c alone, so each coupling bank
        drives the other integrator's output with a gain of s C_c R_c, and INT1 and INT3 close
        a loop that reaches unity near 700 MHz.
      - Transients of ideal op-amps set the model's rlead to 0. The transistor op-amps stay
        below 130 MHz, where the model's loop is stable up to 800 MHz of GBW.
    * - The model's two-tone run at code 15 still carried its start-up transient 115 dB below
-       the tones after 2 us.
+       the tones after 2 us (model run of the sweep script).
      - The lowest corner settles slowest, and the product sits far below the tones.
      - The model's sweep reads a 4 to 6 us window, and fails where the 1 MHz product lies
        within 10 dB of the run's own floor in the bins that no product reaches.
@@ -453,7 +454,9 @@ on the pending list. Its CPU time would take about 61 minutes on 2 cores, agains
 model bench at five corners, its planted fault, the reset test and the flow added about 7 CPU
 minutes and 2.2 minutes of wall time to the run of commit 69fe1d6 (16 min 35 s, 113.7 CPU
 minutes). ``make datasheet`` then took 55 s of wall time and 4.3 CPU minutes on the same clone,
-most of it ``make model``. Two clean clones of the same design (commits 22adba1 and fe8be5f)
+most of it ``make model``. The ss_cold deck of that run's cal bench, run again alone with
+ngspice on one core, took 46.0 s of CPU time and gave the same code 2 and 3.9541 MHz. Two clean
+clones of the same design (commits 22adba1 and fe8be5f)
 gave figures that differ by up to 0.07 % (pm_dm 60.417 and 60.459 deg at tt, f3db 4.00240 and
 4.00246 MHz at tt).
 

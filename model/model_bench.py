@@ -155,15 +155,23 @@ def set_params(text, values):
     return text
 
 
-def compose(body_path, header, netlist, values=None, extra=""):
-    """A deck of the header, the product netlist and a bench body without its title."""
+def compose(body_path, header, netlist, values=None):
+    """A deck of the header, the product netlist, the kit cells it names and a bench body without its title."""
     netlist_text = pathlib.Path(netlist).read_text()
     lines = cosim_bench.inline(body_path).splitlines()
     body = "\n".join(lines[1:])
     if values:
         body = set_params(body, values)
     body = cosim_bench.drop_subckts(body, cosim_bench.subckt_names(netlist_text))
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", extra, body]) + "\n"
+    wanted = set(re.findall(r"\bsky130_fd_sc_hd__\w+", body)) - cosim_bench.subckt_names(netlist_text + body)
+    kit = ""
+    if wanted:
+        try:
+            library = (pathlib.Path(os.environ["PDK_ROOT"]) / cosim_bench.KIT_CELLS).read_text()
+        except KeyError:
+            raise BenchError("PDK_ROOT is not set, so the kit cells cannot be found") from None
+        kit = cosim_bench.kit_subckts(library, wanted)
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", kit, body]) + "\n"
 
 
 def simulate(folder, name, text):
@@ -276,7 +284,7 @@ def main():
         ideal = model_filter(folder / "model", header, osdi, code, IDEAL_A0, IDEAL_GBW, rspread, cspread, "ideal")
         error = error_pct(model["f3db_mhz"], transistor["f3db_mhz"])
         shift = shift_pct(model["f3db_mhz"], ideal["f3db_mhz"])
-    except (OSError, BenchError) as failure:
+    except (OSError, BenchError, cosim_bench.BenchError) as failure:
         print(f"error: model_bench: {failure}")
         return 1
 

@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------------
 
 import pathlib
+import shutil
+import subprocess
 
 import pytest
 
@@ -33,10 +35,21 @@ def test_rtl_has_no_unknown_output(tmp_path):
     assert logic_reset.run(ROOT, logic_reset.SOURCES, tmp_path) == 0
 
 
+def patched(folder, patch):
+    """A copy of rtl/lrc_search.sv with a test patch applied, which must apply cleanly."""
+    copy = folder / "copy"
+    (copy / "rtl").mkdir(parents=True)
+    shutil.copy(ROOT / "rtl" / "lrc_search.sv", copy / "rtl")
+    applied = subprocess.run(["patch", "-p1", "--batch", "--forward", "-d", str(copy), "-i", str(CASES / patch)],
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    return str(copy / "rtl" / "lrc_search.sv")
+
+
 # cal_done without its reset is unknown at the check 1 ns after rst_n first
 # falls and at the first rising edge, whose flop load then clears it.
 def test_cal_done_out_of_reset(tmp_path):
-    sources = [BENCH, "tests/cases/lrc_search_done_unreset.sv", "rtl/lrc_cal.sv"]
+    sources = [BENCH, patched(tmp_path, "lrc_search_done_unreset.patch"), "rtl/lrc_cal.sv"]
     assert logic_reset.run(ROOT, sources, tmp_path) == 2
 
 
@@ -44,7 +57,7 @@ def test_cal_done_out_of_reset(tmp_path):
 # fall of rst_n up to the first cal_done. That is the check 1 ns after the
 # fall and 50 rising edges (4 in reset, 46 to the end of the first search).
 def test_found_out_of_reset(tmp_path):
-    sources = [BENCH, "tests/cases/lrc_search_found_unreset.sv", "rtl/lrc_cal.sv"]
+    sources = [BENCH, patched(tmp_path, "lrc_search_found_unreset.patch"), "rtl/lrc_cal.sv"]
     assert logic_reset.run(ROOT, sources, tmp_path) == 4 * (1 + 50)
 
 
