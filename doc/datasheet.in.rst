@@ -219,8 +219,8 @@ from @@sample_ripple@@.
 ==========
 
 The drawn core is one integrator (op-amp, common-mode feedback, both banks and phase-lead
-resistors), drawn by ``layout/lrc_integrator.py``. It covers 131,280 um2. DRC and LVS of the
-lrc_integrator configuration are part of the same run.
+resistors), drawn by ``layout/lrc_integrator.py``. It covers @@core_area@@ in the same run, whose
+lrc_integrator configuration also holds its DRC, LVS and extraction.
 
 .. image:: lrc_integrator_layout.png
    :alt: Layout of lrc_integrator

@@ -135,6 +135,16 @@ def verdicts(runs, names):
     return ", ".join(found)
 
 
+def core_area(runs):
+    """The drawn integrator's area in um2, from its configuration's report."""
+    path = pathlib.Path(runs) / "lrc_integrator" / "report.json"
+    try:
+        area = float(json.loads(path.read_text())["figures"]["lrc_integrator.area_um2"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise DatasheetError(f"{path}: no area ({error})") from None
+    return f"{area:,.0f} um2"
+
+
 def number(value):
     """A figure to four significant digits, integers as integers."""
     if value == int(value) and abs(value) < 1e6:
@@ -377,6 +387,7 @@ def main(argv):
         fields = {
             "run_name":      args.run_name,
             "verdicts":      verdicts(runs, ["limner-rc", "limner-rc-crossed", "lrc_integrator"]),
+            "core_area":     core_area(runs),
             "rows_locked":   row_table(main_rows, main_values, [name for name in locked
                                                                 if any(v[0] == name for v in main_values)]),
             "rows_own":      row_table(main_rows, main_values, own),

@@ -144,3 +144,16 @@ def test_status_in_both_senses():
     assert datasheet.status(ROWS["f3db"], 4.0, 4.3) == "missed"
     assert datasheet.status(ROWS["noise"], 85.3, 125.9) == "missed"
     assert datasheet.status(ROWS["im3"], 77.3, 97.9) == "met"
+
+
+def test_core_area_is_read(tmp_path):
+    (tmp_path / "lrc_integrator").mkdir()
+    (tmp_path / "lrc_integrator" / "report.json").write_text('{"figures": {"lrc_integrator.area_um2": 131280.4}}')
+    assert datasheet.core_area(tmp_path) == "131,280 um2"
+
+
+def test_missing_core_area_fails(tmp_path):
+    (tmp_path / "lrc_integrator").mkdir()
+    (tmp_path / "lrc_integrator" / "report.json").write_text('{"figures": {}}')
+    with pytest.raises(datasheet.DatasheetError, match="no area"):
+        datasheet.core_area(tmp_path)
