@@ -113,7 +113,7 @@ The figures of section 5 hold under the conditions below.
 5. Electrical characteristics
 =============================
 
-Every figure in this section comes from the clean-clone .ci/run of commit fe8be5f. The last column names the bench and whether
+Every figure in this section comes from the clean-clone .ci/run of commit 3d9c593. The last column names the bench and whether
 the figure comes from the schematic, the extracted layout or the model. "Schematic, extracted
 integrator" means that the drawn integrator's extracted netlist (capacitance only) stands in all
 three integrators, and every other block is its schematic. The search logic runs as RTL through
@@ -154,17 +154,17 @@ The rows of the specification are listed first.
      - cal, schematic, extracted integrator
    * - Passband ripple, DC to 3.2 MHz, after calibration (ripple)
      - <= 1
-     - 0.5494 (tt)
-     - 0.5494
-     - 0.7697 (ss_cold)
+     - 0.5495 (tt)
+     - 0.5495
+     - 0.7694 (ss_cold)
      - dB
      - met
      - cal, schematic, extracted integrator
    * - Attenuation at 8 MHz after calibration (atten_8mhz)
      - >= 28
-     - 39.93 (ff_hot)
+     - 39.94 (ff_hot)
      - 45.26
-     - 57.47 (ss_hot)
+     - 57.49 (ss_hot)
      - dB
      - met
      - cal, schematic, extracted integrator
@@ -178,7 +178,7 @@ The rows of the specification are listed first.
      - cal, schematic, extracted integrator
    * - Input-referred IM3 at 1 MHz below each 150 mV tone at 8 and 15 MHz (im3)
      - >= 55
-     - 77.33 (ss_cold)
+     - 77.34 (ss_cold)
      - 88.09
      - 97.95 (ff_hot)
      - dB
@@ -226,17 +226,17 @@ The rows of the specification are listed first.
      - cosim, schematic, extracted integrator, both logic views
    * - Differential loop phase margin of each op-amp in place (pm_dm)
      - >= 45
-     - 56.66 (ff_cold)
-     - 60.46
-     - 66.71 (ss_cold)
+     - 56.68 (ff_cold)
+     - 60.41
+     - 66.73 (ss_cold)
      - deg
      - met
      - dm_loop, schematic, extracted integrator
    * - Common-mode loop phase margin of each op-amp in place (pm_cm)
      - >= 45
-     - 79.91 (ss_hot)
-     - 82.73
-     - 83.25 (ff_cold)
+     - 79.92 (ss_hot)
+     - 82.74
+     - 83.26 (ff_cold)
      - deg
      - met
      - cm_loop, schematic, extracted integrator
@@ -258,9 +258,9 @@ The rows of the specification are listed first.
      - startup, schematic, extracted integrator, kit-cell logic
    * - Verilog-A model against transistors, calibrated corner (model_f3db)
      - <= 3
-     - 0.3086 (ff_hot)
-     - 0.6888
-     - 0.8698 (ss_cold)
+     - 0.3108 (ff_hot)
+     - 0.6919
+     - 0.8745 (ss_cold)
      - %
      - met
      - model, model against schematic with extracted integrator
@@ -381,7 +381,7 @@ The project's own rows cover the design review's findings.
      - <= 5
      - 3.258e-05 (ff_hot)
      - 0.0001796
-     - 0.0003509 (ss_cold)
+     - 0.0003504 (ss_cold)
      - %
      - met
      - powerup, schematic, extracted integrator
@@ -435,17 +435,17 @@ resistor and capacitor skew.
      - Bench and source
    * - Common-mode loop phase margin of each op-amp in place, crossed corners (pm_cm_crossed)
      - >= 45
-     - 66.56 (ss_hot_fastrc)
+     - 66.58 (ss_hot_fastrc)
      - 
-     - 67.97 (ss_cold_fastrc)
+     - 67.98 (ss_cold_fastrc)
      - deg
      - met
      - cm_loop, schematic, extracted integrator
    * - Differential loop phase margin of each op-amp in place, crossed corners (pm_dm_crossed)
      - >= 45
-     - 58.64 (ss_hot_fastrc)
+     - 58.67 (ss_hot_fastrc)
      - 
-     - 58.84 (ss_cold_fastrc)
+     - 58.87 (ss_cold_fastrc)
      - deg
      - met
      - dm_loop, schematic, extracted integrator
@@ -511,7 +511,7 @@ against the same model with ideal op-amps, which the replica does not see.
      - 0.69
      - +0.43
      - 65.7
-     - 101.0
+     - 101.2
      - 1.000
      - 1.000
    * - ss_cold
@@ -519,23 +519,23 @@ against the same model with ideal op-amps, which the replica does not see.
      - 2
      - 1.82
      - 3.954
-     - 3.988
+     - 3.989
      - 0.87
-     - +0.20
+     - +0.21
      - 63.6
-     - 80.7
+     - 80.9
      - 1.098
      - 1.135
    * - ss_hot
      - 1
      - 1
      - 0.78
-     - 3.956
+     - 3.955
      - 3.989
      - 0.85
      - +0.25
      - 63.1
-     - 84.8
+     - 85.0
      - 1.167
      - 1.135
    * - ff_cold
@@ -544,10 +544,10 @@ against the same model with ideal op-amps, which the replica does not see.
      - 13.64
      - 3.982
      - 3.999
-     - 0.44
+     - 0.45
      - +0.53
      - 67.8
-     - 121.7
+     - 121.9
      - 0.835
      - 0.875
    * - ff_hot
@@ -559,7 +559,7 @@ against the same model with ideal op-amps, which the replica does not see.
      - 0.31
      - +0.47
      - 63.3
-     - 118.2
+     - 118.3
      - 0.888
      - 0.875
 
@@ -586,16 +586,16 @@ transistor filter's corner (schematic, extracted integrator) at the same code ar
      - 13.645
      - 3.9993
      - -0.02
-     - 3.9816
+     - 3.9815
      - -0.46
-     - 0.44
+     - 0.45
    * - ff
      - -25
      - 13
      - 13.478
-     - 4.1190
+     - 4.1191
      - +2.98
-     - 4.0957
+     - 4.0956
      - +2.39
      - 0.57
    * - ff
@@ -606,14 +606,14 @@ transistor filter's corner (schematic, extracted integrator) at the same code ar
      - +2.36
      - 4.0707
      - +1.77
-     - 0.58
+     - 0.59
    * - ff
      - 5
      - 13
      - 13.107
      - 4.0677
      - +1.69
-     - 4.0442
+     - 4.0441
      - +1.10
      - 0.58
    * - ff
@@ -623,13 +623,13 @@ transistor filter's corner (schematic, extracted integrator) at the same code ar
      - 4.0394
      - +0.98
      - 4.0154
-     - +0.39
+     - +0.38
      - 0.60
    * - ff
      - 35
      - 13
      - 12.688
-     - 4.0088
+     - 4.0089
      - +0.22
      - 3.9853
      - -0.37
@@ -640,17 +640,17 @@ transistor filter's corner (schematic, extracted integrator) at the same code ar
      - 12.461
      - 4.1237
      - +3.09
-     - 4.1095
+     - 4.1094
      - +2.74
      - 0.35
    * - ff
      - 65
      - 12
-     - 12.224
+     - 12.223
      - 4.0888
      - +2.22
-     - 4.0751
-     - +1.88
+     - 4.0750
+     - +1.87
      - 0.34
    * - ff
      - 85
@@ -658,16 +658,16 @@ transistor filter's corner (schematic, extracted integrator) at the same code ar
      - 11.891
      - 4.0393
      - +0.98
-     - 4.0269
+     - 4.0268
      - +0.67
      - 0.31
    * - ss
      - -40
      - 2
      - 1.817
-     - 3.9885
+     - 3.9886
      - -0.29
-     - 3.9541
+     - 3.9540
      - -1.15
      - 0.87
    * - ss
@@ -676,52 +676,52 @@ transistor filter's corner (schematic, extracted integrator) at the same code ar
      - 1.718
      - 3.9676
      - -0.81
-     - 3.9322
-     - -1.69
+     - 3.9321
+     - -1.70
      - 0.90
    * - ss
      - -10
      - 2
      - 1.611
-     - 3.9448
+     - 3.9449
      - -1.38
-     - 3.9088
+     - 3.9087
      - -2.28
-     - 0.92
+     - 0.93
    * - ss
      - 5
      - 1
      - 1.497
-     - 4.1618
-     - +4.04
-     - 4.1284
+     - 4.1619
+     - +4.05
+     - 4.1283
      - +3.21
      - 0.81
    * - ss
      - 20
      - 1
-     - 1.376
-     - 4.1335
+     - 1.375
+     - 4.1336
      - +3.34
-     - 4.0996
+     - 4.0995
      - +2.49
      - 0.83
    * - ss
      - 35
      - 1
-     - 1.247
-     - 4.1030
-     - +2.57
-     - 4.0690
+     - 1.248
+     - 4.1031
+     - +2.58
+     - 4.0688
      - +1.72
      - 0.84
    * - ss
      - 50
      - 1
      - 1.113
-     - 4.0707
+     - 4.0708
      - +1.77
-     - 4.0368
+     - 4.0367
      - +0.92
      - 0.84
    * - ss
@@ -730,7 +730,7 @@ transistor filter's corner (schematic, extracted integrator) at the same code ar
      - 0.970
      - 4.0369
      - +0.92
-     - 4.0029
+     - 4.0028
      - +0.07
      - 0.85
    * - ss
@@ -738,15 +738,15 @@ transistor filter's corner (schematic, extracted integrator) at the same code ar
      - 1
      - 0.776
      - 3.9890
-     - -0.28
-     - 3.9555
+     - -0.27
+     - 3.9554
      - -1.11
      - 0.85
 
 - ff: code 14 to 13 between -40 C and -25 C
 - ff: code 13 to 12 between 35 C and 50 C
 - ss: code 2 to 1 between -10 C and 5 C
-- worst model corner error = +4.04 % (ss at 5 C, code 1)
+- worst model corner error = +4.05 % (ss at 5 C, code 1)
 - worst transistor corner error = +3.21 % (ss at 5 C, code 1)
 
 .. image:: datasheet_temperature.png
@@ -793,100 +793,100 @@ the roll-off there.
      - notch_mhz
      - gain_db
    * - 0
-     - 5.62153
-     - 0.50356
-     - 17.92268
-     - 11.50469
+     - 5.62168
+     - 0.50377
+     - 17.91876
+     - 11.50537
      - -1.17885
    * - 1
-     - 5.27565
-     - 0.5129
-     - 21.02845
-     - 10.81249
+     - 5.27576
+     - 0.51311
+     - 21.02449
+     - 10.81309
      - -1.17886
    * - 2
-     - 4.96935
-     - 0.52153
-     - 24.23658
-     - 10.19891
+     - 4.96944
+     - 0.52174
+     - 24.23249
+     - 10.19945
      - -1.17886
    * - 3
-     - 4.69627
-     - 0.52954
-     - 27.69204
-     - 9.65143
+     - 4.69634
+     - 0.52975
+     - 27.68765
+     - 9.65192
      - -1.17886
    * - 4
-     - 4.45132
-     - 0.53699
-     - 31.64408
-     - 9.15986
+     - 4.45138
+     - 0.53719
+     - 31.63905
+     - 9.1603
      - -1.17887
    * - 5
-     - 4.23042
-     - 0.54392
-     - 36.64
-     - 8.71592
+     - 4.23047
+     - 0.54412
+     - 36.63337
+     - 8.71631
      - -1.17887
    * - 6
-     - 4.03022
-     - 0.55041
-     - 44.49475
-     - 8.31312
+     - 4.03025
+     - 0.5506
+     - 44.48171
+     - 8.31348
      - -1.17887
    * - 7
-     - 3.84795
-     - 0.55647
-     - 56.81063
-     - 7.94594
+     - 3.84797
+     - 0.55666
+     - 56.796
+     - 7.94627
      - -1.17887
    * - 8
-     - 3.68133
-     - 0.56217
-     - 43.82178
-     - 7.6098
+     - 3.68135
+     - 0.56235
+     - 43.82478
+     - 7.61011
      - -1.17888
    * - 9
-     - 3.52842
-     - 1.02356
-     - 39.46367
-     - 7.30101
+     - 3.52844
+     - 1.02431
+     - 39.4649
+     - 7.30129
      - -1.17888
    * - 10
-     - 3.38764
-     - 1.69487
-     - 37.0937
-     - 7.01637
+     - 3.38765
+     - 1.69532
+     - 37.09415
+     - 7.01663
      - -1.17889
    * - 11
-     - 3.25758
-     - 2.54677
-     - 35.58406
-     - 6.753
+     - 3.25759
+     - 2.54687
+     - 35.5841
+     - 6.75324
      - -1.17889
    * - 12
      - 3.13708
-     - 3.54935
-     - 34.54664
-     - 6.50876
+     - 3.54913
+     - 34.54644
+     - 6.50899
      - -1.17889
    * - 13
      - 3.02513
-     - 4.66398
-     - 33.80264
-     - 6.28166
+     - 4.66348
+     - 33.80229
+     - 6.28187
      - -1.1789
    * - 14
      - 2.92084
-     - 5.85305
-     - 33.25547
-     - 6.0698
+     - 5.85232
+     - 33.25501
+     - 6.07
      - -1.1789
    * - 15
      - 2.82348
-     - 7.08569
-     - 32.84738
-     - 5.87179
+     - 7.08479
+     - 32.84686
+     - 5.87197
      - -1.17891
 
 The two-tone sweep of the model (code 6, tt parameters, tones at 8 and 15 MHz, product at 1 MHz)
@@ -901,47 +901,47 @@ gives the input-referred IM3 below each tone against the tone level. The transis
      - iip3_mv
      - floor_db
    * - 25
-     - 114.575
-     - 18294.3
-     - 232.1
+     - 114.609
+     - 18329.8
+     - 234.6
    * - 50
-     - 102.526
-     - 18285.6
-     - 237.4
+     - 102.559
+     - 18321.1
+     - 237.3
    * - 100
-     - 90.461
-     - 18260.7
-     - 241.9
+     - 90.494
+     - 18296.2
+     - 239.5
    * - 150
-     - 83.382
-     - 18223.4
-     - 242.6
+     - 83.415
+     - 18259.0
+     - 242.2
    * - 200
-     - 78.334
-     - 18170.6
-     - 242.8
+     - 78.368
+     - 18206.2
+     - 243.5
    * - 300
-     - 71.144
-     - 18018.8
-     - 244.1
+     - 71.178
+     - 18054.3
+     - 244.3
    * - 400
-     - 65.939
-     - 17804.6
-     - 244.2
+     - 65.973
+     - 17840.1
+     - 243.9
 
 9. Mismatch
 ===========
 
 40 fixed-seed mismatch samples were run at ss_cold, each a calibration transient and an AC
-run at its code. Every sample found code 2. Their corners range from 3.944 to 3.966 MHz and their ripple
+run at its code. Every sample found code 2. Their corners range from 3.943 to 3.966 MHz and their ripple
 from 0.59 to 0.94 dB.
 
 10. Layout
 ==========
 
 The drawn core is one integrator (op-amp, common-mode feedback, both banks and phase-lead
-resistors), drawn by ``layout/lrc_integrator.py``. It covers 131,280 um2. DRC and LVS of the
-lrc_integrator configuration are part of the same run.
+resistors), drawn by ``layout/lrc_integrator.py``. It covers 131,276 um2 in the same run, whose
+lrc_integrator configuration also holds its DRC, LVS and extraction.
 
 .. image:: lrc_integrator_layout.png
    :alt: Layout of lrc_integrator

@@ -447,18 +447,18 @@ The target of 90 s for a cal run at ss_cold on one core is met. The attempts tha
 RTL view (KLU, 1 ns clock edges, looser tolerances, trtol) and their figures are in this file's
 history; the kit-cell logic alone took about 230 s of each cal run.
 
-``.ci/run`` on a clean clone of commit fe8be5f, with an empty HOME on this machine's 8 cores, ended
-with exit 0 after 18 min 47 s of wall time and 120.9 CPU minutes (7193 s user, 62 s system), with
+``.ci/run`` on a clean clone of commit 3d9c593, with an empty HOME on this machine's 8 cores, ended
+with exit 0 after 18 min 44 s of wall time and 119.8 CPU minutes (7127 s user, 64 s system), with
 SIGNOFF PASS for limner-rc, limner-rc-crossed and lrc_integrator, and the noise stretch row alone
-on the pending list. Its CPU time would take about 61 minutes on 2 cores, against CI's 120. The
-model bench at five corners, its planted fault, the reset test and the flow added about 7 CPU
+on the pending list. Its CPU time would take about 60 minutes on 2 cores, against CI's 120. The
+model bench at five corners, its planted fault, the reset test and the flow added about 6 CPU
 minutes and 2.2 minutes of wall time to the run of commit 69fe1d6 (16 min 35 s, 113.7 CPU
-minutes). ``make datasheet`` then took 55 s of wall time and 4.3 CPU minutes on the same clone,
-most of it ``make model``. The ss_cold deck of that run's cal bench, run again alone with
-ngspice on one core, took 46.0 s of CPU time and gave the same code 2 and 3.9541 MHz. Two clean
-clones of the same design (commits 22adba1 and fe8be5f)
-gave figures that differ by up to 0.07 % (pm_dm 60.417 and 60.459 deg at tt, f3db 4.00240 and
-4.00246 MHz at tt).
+minutes). ``make datasheet`` then took 46 s of wall time and 3.4 CPU minutes on the same clone,
+most of it ``make model``. The ss_cold deck of the cal bench from the clean-clone run of commit
+fe8be5f (the same circuit), run again alone with ngspice on one core, took 46.0 s of CPU time and
+gave the same code 2 and 3.9541 MHz. Three clean clones of the same design (commits 22adba1,
+fe8be5f and 3d9c593) gave figures that differ by up to 0.07 % (pm_dm 60.417, 60.459 and
+60.406 deg at tt, f3db 4.00240, 4.00246 and 4.0024 MHz at tt).
 
 3. Calibration over temperature
 ===============================
@@ -643,7 +643,7 @@ passed.
 5. Model, logic and flow
 ========================
 
-``make model`` on the clean clone of commit fe8be5f, after its ``.ci/run``, ran the model bench at the
+``make model`` on the clean clone of commit 3d9c593, after its ``.ci/run``, ran the model bench at the
 five corners, then at the slow and fast
 process corners from -40 to 85 C, then the model's sweeps with the op-amp and spreads of the tt
 run. The model bench compares the model (``model/lrc_filter.va``) with the transistor filter
@@ -682,7 +682,7 @@ calibration's code at all five corners. The table gives both corners at the five
      - 13.65
      - 3.982
      - 3.999
-     - 0.44
+     - 0.45
    * - ff_hot
      - 12
      - 11.89
@@ -694,19 +694,19 @@ The model runs about 0.7 % high, because it leaves out the switches' resistance 
 capacitance of the extracted integrator. Over temperature the slow process moves from code 2 to
 code 1 between -10 and 5 C by the replica's equation, and the fast process from 14 to 13 between
 -40 and -25 C and from 13 to 12 between 35 and 50 C. The worst corner error over temperature is
-+4.04 % on the model and +3.21 % on the transistor filter, both for the slow process at 5 C on
-code 1. The model and the transistor filter differ by 0.31 to 0.92 % at all 18 points. The
++4.05 % on the model and +3.21 % on the transistor filter, both for the slow process at 5 C on
+code 1. The model and the transistor filter differ by 0.31 to 0.93 % at all 18 points. The
 replica's equation leaves out the reset pedestal and the edge skew of the charge window, so it
 puts the slow boundary below 5 C, while the calibration runs of section 3 found it between 4 and
 13 C.
 
 The model's response at every code (tt parameters) runs from 5.622 MHz at code 0 to 2.824 MHz at
 code 15, with 0.50 to 0.56 dB of ripple to 3.2 MHz up to code 8. Its two-tone sweep at code 6
-gives 114.6, 102.5, 90.5, 83.4, 78.3, 71.1 and 65.9 dB of input-referred IM3 at 25, 50, 100, 150,
+gives 114.6, 102.6, 90.5, 83.4, 78.4, 71.2 and 66.0 dB of input-referred IM3 at 25, 50, 100, 150,
 200, 300 and 400 mV peak. At 150 mV the transistor filter gives 88.1 dB at tt, so the model's tanh
 input stage is about 5 dB harsher than the transistor pair there.
 
-``make logic`` on the same clean clone (66 s of wall time, 1.5 CPU minutes) ran the logic's
+``make logic`` on the same clean clone (64 s of wall time, 1.4 CPU minutes) ran the logic's
 self-checking bench (0 failures), its Icarus reset test (0 unknown
 outputs over every output bit at each check, during and after reset, over three calibrations, a
 reset in mid-search and all 16 held input combinations) and the OpenROAD flow. The flow placed and
@@ -720,7 +720,7 @@ the bench.
 Four planted faults are each applied to a copy of the project by signoff and must fail their row.
 Three are in signoff/limner-rc.toml. The layout fault is in signoff/lrc_integrator.toml, because
 LVS runs only in that configuration of kind analog. The table gives what each fault made in the
-sign-off run of commit fe8be5f.
+sign-off run of commit 3d9c593.
 
 .. list-table::
    :header-rows: 1
@@ -737,7 +737,7 @@ sign-off run of commit fe8be5f.
    * - int3_input_long
      - INT3's input resistors from INT2 drawn at the 1.47 R2 length (49.53 um for 40.20 um)
      - model_f3db
-     - 6.66 to 7.21 %, every corner over 3 %
+     - 6.66 to 7.22 %, every corner over 3 %
    * - search_drops_last_decision
      - the search loads its found code from the result register in place of its next value, so the
        last decision is dropped

@@ -30,7 +30,7 @@ its severity, the fix now in the design, and the bench and row that cover it.
        placed from the kit's parameters so that ss_hot lands near code 1 and ff_cold near code 14.
      - cal at ss_hot and ff_cold (rows f3db, code_near_0, code_near_15). The model bench prints
        the unrounded target code at every corner (own row model_target_code, 0.5 to 14.5), 0.78
-       at ss_hot and 13.64 at ff_cold in the sign-off run of commit fe8be5f.
+       at ss_hot and 13.64 at ff_cold in the sign-off run of commit 3d9c593.
    * - R2
      - A calibration requested while en is low or the bias is still starting runs without replica
        current and loads a code of 0000 or 1111 with cal_done high.
@@ -60,7 +60,7 @@ its severity, the fix now in the design, and the bench and row that cover it.
        terms at every corner (figure opamp_shift_pct). With the 360 Ohm phase lead the op-amps
        move the corner by +0.43 % at tt, +0.25 % at ss_hot and +0.53 % at ff_cold, so the spread
        against tt is -0.18 % and +0.11 %, well inside the booked -1.2 % and +1.0 % (sign-off run of
-       commit fe8be5f).
+       commit 3d9c593).
    * - R6
      - The mirror current through the reset switch lengthens the charge window by R_on x C_rep,
        which moves over corners.

@@ -33,7 +33,7 @@ The signal path is on top and the calibration loop underneath.
 
 ## 2. Results
 
-The table gives the figures of the clean-clone `.ci/run` of commit fe8be5f (its whole
+The table gives the figures of the clean-clone `.ci/run` of commit 3d9c593 (its whole
 `signoff run`), which ended in SIGNOFF PASS for all three configurations. Every figure comes from
 the filter with the extracted integrator in place, the other blocks on their schematics, and the
 search logic as RTL through d_cosim, except the startup, idle and cosim benches, which run the
@@ -51,12 +51,12 @@ the mismatch results, the model's sweeps and the plots.
 | Attenuation at 8 MHz, dB (cal) | 28 or more | 45.3 | 57.2 | 57.5 | 41.3 | 39.9 |
 | Calibration done, cycles (cal) | 64 or less | 46 | 46 | 46 | 46 | 46 |
 | Input-referred IM3, dB (im3) | 55 or more | 88.1 | 77.3 | 83.0 | 93.3 | 97.9 |
-| Model against transistors, corner error, % (model) | 3 or less | 0.69 | 0.87 | 0.85 | 0.44 | 0.31 |
+| Model against transistors, corner error, % (model) | 3 or less | 0.69 | 0.87 | 0.85 | 0.45 | 0.31 |
 | Unrounded target code (model) | 0.5 to 14.5 | 5.88 | 1.82 | 0.78 | 13.64 | 11.89 |
 | Power-up cycles from a 10 us ramp (startup) | 64 or less | 46 | 46 | 46 | 46 | 46 |
 | Power-up code against a settled search (startup) | equal | 0 | 0 | 0 | 0 | 0 |
 | Bias settling after the ramp, us (startup) | 1 or less | 0.11 | 0.15 | 0.14 | 0.09 | 0.11 |
-| Differential loop margin, deg (dm_loop) | 45 or more | 60.5 | 66.7 | 62.2 | 56.7 | 57.5 |
+| Differential loop margin, deg (dm_loop) | 45 or more | 60.4 | 66.7 | 62.1 | 56.7 | 57.5 |
 | Common-mode loop margin, deg (cm_loop) | 45 or more | 82.7 | 81.5 | 79.9 | 83.3 | 82.3 |
 | V/I loop margin, deg (vi_loop) | 45 or more | 63.4 | 61.3 | 64.7 | 60.6 | 64.5 |
 | Output common mode after vcm late, mV (powerup) | 100 or less | 6.7 | 3.6 | 32.7 | 28.7 | 8.9 |
@@ -72,7 +72,7 @@ has a sigma of 2.57 mV over 40 samples (stretch, limit 4 mV). The logic's self-c
 counts no failure and its Icarus reset test no unknown output. The OpenROAD flow routes lrc_cal
 with no violation, 28.17 ns of worst setup slack and 0.111 ns of worst hold slack over its slow
 and fast corners with a 5 % derate. The drawn integrator passes DRC and LVS and covers
-131,280 um2. The two crossed corners that the common-mode loop once failed give 66.6 and 68.0 deg
+131,276 um2. The two crossed corners that the common-mode loop once failed give 66.6 and 68.0 deg
 (signoff/limner-rc-crossed.toml). Four planted faults (a narrow replica reset switch, a long
 ladder resistor pair, a search that drops its last decision, and an open via on bit 0 of the
 drawn bank) are each caught. `doc/design_notes.rst` records the runs behind the design's changes
