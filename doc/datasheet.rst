@@ -71,7 +71,8 @@ The top cell ``lrc_top`` has the pins below.
      - logic reset, active low
    * - cal_en
      - in
-     - requests a calibration on its rising edge, or at reset release while high
+     - requests a calibration on its rising edge, or at reset release while high, and must request
+       one again after a temperature change (section 6)
    * - code_ovr
      - in
      - the banks take code_in instead of the calibrated code
@@ -478,8 +479,15 @@ The drawn integrator's own row runs its extracted netlist alone.
 
 A request is held until en has been high for 32 cycles. The V/I loop then settles for 8 cycles
 and the search tests the four bits from the MSB, three cycles a bit. From a cold start the code is
-in the banks 46 cycles after en at every corner, and 22 cycles after a request with en already
-high. The banks take the code once, at the end of the search.
+in the banks 46 cycles after en at every corner. With en already high it is in the banks 25 cycles
+after the cal_en rising edge, of which the two-flop synchroniser and the request flop take three.
+The banks take the code once, at the end of the search.
+
+The code is held until the next request. With a held code the corner falls by about 0.05 % for
+each degree that the die warms and rises as it cools (the temperature record below, at a fixed
+code), so a code held from one end of the temperature range puts the corner outside 3.8 to 4.2 MHz
+at the other end. A receiver requests a calibration (a cal_en rising edge) after the die
+temperature has moved.
 
 The code map below comes from the model bench of the same run. The code is the one that the
 replica's equation picks, and the calibration run's code at the same corner is given beside it.
@@ -566,7 +574,10 @@ against the same model with ideal op-amps, which the replica does not see.
 The calibrated corner against temperature was run with the model bench at the slow and fast
 process corners (1.62 V with the high skew, 1.98 V with the low skew) from -40 to 85 C by
 ``make model`` on the same checkout, after the sign-off run. Both the model's corner and the
-transistor filter's corner (schematic, extracted integrator) at the same code are given.
+transistor filter's corner (schematic, extracted integrator) at the same code are given. The codes
+are the model's. Near a code boundary the transistor calibration can take the neighbouring code,
+whose corner lies nearer the limit, so the record bounds neither the code nor the corner of a
+transistor calibration there.
 
 .. list-table::
    :header-rows: 1
@@ -743,11 +754,11 @@ transistor filter's corner (schematic, extracted integrator) at the same code ar
      - -1.11
      - 0.85
 
-- ff: code 14 to 13 between -40 C and -25 C
-- ff: code 13 to 12 between 35 C and 50 C
-- ss: code 2 to 1 between -10 C and 5 C
+- ff: model code 14 to 13 between -40 C and -25 C
+- ff: model code 13 to 12 between 35 C and 50 C
+- ss: model code 2 to 1 between -10 C and 5 C
 - worst model corner error = +4.05 % (ss at 5 C, code 1)
-- worst transistor corner error = +3.21 % (ss at 5 C, code 1)
+- worst transistor corner error at the model's code = +3.21 % (ss at 5 C, code 1)
 
 .. image:: datasheet_temperature.png
    :alt: Calibrated corner and code against temperature

@@ -693,12 +693,12 @@ calibration's code at all five corners. The table gives both corners at the five
 The model runs about 0.7 % high, because it leaves out the switches' resistance and the wiring
 capacitance of the extracted integrator. Over temperature the slow process moves from code 2 to
 code 1 between -10 and 5 C by the replica's equation, and the fast process from 14 to 13 between
--40 and -25 C and from 13 to 12 between 35 and 50 C. The worst corner error over temperature is
-+4.05 % on the model and +3.21 % on the transistor filter, both for the slow process at 5 C on
-code 1. The model and the transistor filter differ by 0.31 to 0.93 % at all 18 points. The
-replica's equation leaves out the reset pedestal and the edge skew of the charge window, so it
-puts the slow boundary below 5 C, while the calibration runs of section 3 found it between 4 and
-13 C.
+-40 and -25 C and from 13 to 12 between 35 and 50 C. The worst corner error over temperature at
+the model's code is +4.05 % on the model and +3.21 % on the transistor filter, both for the slow
+process at 5 C on code 1. The model and the transistor filter differ by 0.31 to 0.93 % at all 18
+points. The replica's equation leaves out the reset pedestal and the edge skew of the charge
+window, so it puts the slow boundary below 5 C, while the calibration runs of section 3 found it
+between 4 and 13 C.
 
 The model's response at every code (tt parameters) runs from 5.622 MHz at code 0 to 2.824 MHz at
 code 15, with 0.50 to 0.56 dB of ripple to 3.2 MHz up to code 8. Its two-tone sweep at code 6

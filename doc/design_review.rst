@@ -208,6 +208,12 @@ run that now covers it.
      - bank bench at every corner (well_pf, 0.75 pF at tt); ``make wells``, the cal bench at
        ss_cold and ff_hot with every well in place, recorded in ``doc/design_notes.rst``
        section 4.
+   * - C6
+     - The datasheet left out that the code is held and that the temperature record takes the
+       model's codes, and counted cycles from the request flop.
+     - misleads a user
+     - Datasheet sections 3 and 6 corrected.
+     - documents only, no bench
 
 4. Findings on the revised plan
 ===============================

@@ -85,12 +85,13 @@ def table(runs):
 def summary(runs):
     lines = []
     for corner, low, high, code_low, code_high in code_steps(runs):
-        lines.append(f"{corner}: code {code_low} to {code_high} between {low:g} C and {high:g} C")
+        lines.append(f"{corner}: model code {code_low} to {code_high} between {low:g} C and {high:g} C")
     model = worst(runs, lambda figures: corner_error_pct(figures["f3db_model_mhz"]))
     transistor = worst(runs, lambda figures: corner_error_pct(figures["f3db_transistor_mhz"]))
     lines.append(f"worst model corner error = {corner_error_pct(model[2]['f3db_model_mhz']):+.2f} % "
                  f"({model[0]} at {model[1]:g} C, code {int(model[2]['code'])})")
-    lines.append(f"worst transistor corner error = {corner_error_pct(transistor[2]['f3db_transistor_mhz']):+.2f} % "
+    lines.append(f"worst transistor corner error at the model's code = "
+                 f"{corner_error_pct(transistor[2]['f3db_transistor_mhz']):+.2f} % "
                  f"({transistor[0]} at {transistor[1]:g} C, code {int(transistor[2]['code'])})")
     failed = [f"{corner} at {temp:g} C" for corner, temp, figures in runs if figures is None]
     if failed:

@@ -64,6 +64,15 @@ def test_worst_is_the_largest_magnitude_in_both_orders():
     assert temperature.worst([high, ("ss", 20.0, {"f3db_model_mhz": 3.9})], key) is high
 
 
+def test_summary_gives_the_model_code_and_the_transistor_error_at_it():
+    runs = [("ss", -10.0, {"code": 2, "f3db_model_mhz": 3.94, "f3db_transistor_mhz": 3.90}),
+            ("ss", 5.0, {"code": 1, "f3db_model_mhz": 4.16, "f3db_transistor_mhz": 4.12})]
+    assert temperature.summary(runs).splitlines() == [
+        "ss: model code 2 to 1 between -10 C and 5 C",
+        "worst model corner error = +4.00 % (ss at 5 C, code 1)",
+        "worst transistor corner error at the model's code = +3.00 % (ss at 5 C, code 1)"]
+
+
 # ----------------------------------------------------------------------------
 # Inputs that must fail
 # ----------------------------------------------------------------------------
