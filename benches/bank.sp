@@ -45,6 +45,7 @@ vwell wl   0  dc {vdd/2} ac 1
 xwell wl   vdd lrc_bank_well
 
 .control
+set num_threads=1
 ac lin 1 50meg 50meg
 let w    = 2*pi*50e6
 let y0   = i(vs0)

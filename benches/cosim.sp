@@ -31,6 +31,7 @@
 .csparam vsup = {vdd}
 
 .control
+set num_threads=1
 save cal_done code3 code2 code1 code0 xdut.vi_en xdut.rep_rst xdut.strobe
 tran 0.1n 2.75u 0 2n
 

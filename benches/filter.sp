@@ -40,6 +40,7 @@ clp    outp  vcm   1p
 cln    outn  vcm   1p
 
 .control
+set num_threads=1
 save inp inn outp outn
 ac dec 200 10k 30meg
 

@@ -45,6 +45,7 @@ limner-rc supply current with the calibration idle
 .csparam vsup   = {vdd}
 
 .control
+set num_threads=1
 save cal_done vdd#branch xdut.vi_en
 * The step is held to 2 ns. With 10 ns the kit-cell flops lost counts.
 tran 0.1n $&t_stop 0 2n

@@ -43,6 +43,7 @@ limner-rc two-tone intermodulation after calibration
 .csparam vsup   = {vdd}
 
 .control
+set num_threads=1
 save cal_done code3 code2 code1 code0 xdut.vi_en
 tran 0.1n $&t_stop 0 2n
 

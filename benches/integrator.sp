@@ -58,6 +58,7 @@ xcop   vcm    outp   b3 b2 b1 b0 vcm vdd 0 lrc_bankc                   $ C_c int
 xcon   vcm    outn   b3 b2 b1 b0 vcm vdd 0 lrc_bankc
 
 .control
+set num_threads=1
 save outp outn sump sumn srcp srcn
 ac dec 40 10 1g
 

@@ -52,6 +52,7 @@ clp    outp  vcm   1p
 cln    outn  vcm   1p
 
 .control
+set num_threads=1
 
 * bank code nearest 4.0 MHz
 let best_code = -1

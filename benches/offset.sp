@@ -40,6 +40,7 @@ clp    outp  vcm   1p
 cln    outn  vcm   1p
 
 .control
+set num_threads=1
 op
 
 * an output common mode far from vcm means no valid operating point

@@ -46,6 +46,7 @@ limner-rc op-amp start-up from vcm late and from outputs at ground
 .csparam vsup   = {vdd}
 
 .control
+set num_threads=1
 let nomeas = -1e30
 save vdd#branch vcm xdut.xfilter.o1p xdut.xfilter.o1n xdut.xfilter.o2p xdut.xfilter.o2n outp outn
 

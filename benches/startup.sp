@@ -46,6 +46,7 @@ limner-rc power-up from a supply ramp with calibration
 .csparam vsup   = {vdd}
 
 .control
+set num_threads=1
 save cal_done code3 code2 code1 code0 @m.xdut.xbias.xo1.msky130_fd_pr__pfet_01v8_lvt[id]
 * The step is held to 2 ns. Without a limit the ramp alone ran for over 20
 * minutes, as the kit flops' internal nodes follow the rising supply.

@@ -142,6 +142,7 @@ def response_deck(osdi, parameters):
             f".param tone = 0\n.param vcm = {parameters['vcm']:.10g}\n\n"
             + SOURCE_CARDS + "\n" + instance(parameters) + f"""
 .control
+set num_threads=1
 pre_osdi {osdi}
 ac {SWEEP}
 let response = (v(outp) - v(outn)) / (v(srcp) - v(srcn))
@@ -157,6 +158,7 @@ def im3_deck(osdi, parameters, tone):
             f".param tone = {tone:.10g}\n.param vcm = {parameters['vcm']:.10g}\n\n"
             + SOURCE_CARDS + "\n" + instance(parameters) + f"""
 .control
+set num_threads=1
 pre_osdi {osdi}
 ac lin 1 1meg 1meg
 let gain_1mhz = abs(v(outp) - v(outn)) / abs(v(srcp) - v(srcn))

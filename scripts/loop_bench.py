@@ -173,7 +173,7 @@ def deck(mode, header, netlist_text, fixture_text, chains):
 
     text = [f"{CELL} loop bench: {mode} loops with Tian probes on the product netlist",
             f'.include "{header}"', netlist_text, fixture_text, ".csparam vdd_level = {vdd}",
-            ".control", "set wr_singlescale", "set wr_vecnames",
+            ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
             "save " + " ".join(dict.fromkeys(saves)), *body, ".endc", ".end"]
     return "\n".join(text) + "\n", loops, checks
 
