@@ -147,9 +147,9 @@ The drawn integrator's own row runs its extracted netlist alone.
 
 A request is held until en has been high for 32 cycles. The V/I loop then settles for 8 cycles
 and the search tests the four bits from the MSB, three cycles a bit. From a cold start the code is
-in the banks 46 cycles after en at every corner. With en already high it is in the banks 25 cycles
-after the cal_en rising edge, of which the two-flop synchroniser and the request flop take three.
-The banks take the code once, at the end of the search.
+in the banks 46 cycles after en at every corner. With en already high the RTL puts it in the
+banks 25 cycles after the cal_en rising edge, of which the two-flop synchroniser and the request
+flop take three. The banks take the code once, at the end of the search.
 
 The code is held until the next request. With a held code the corner falls by about 0.05 % for
 each degree that the die warms and rises as it cools (the temperature record below, at a fixed

@@ -424,6 +424,9 @@ the CPU time of single runs, each from ``signoff sim signoff/limner-rc.toml BENC
    * - cal, RTL view, ss_cold, extracted integrator, alone on the machine
      - 83 s for the bench's two runs (ss_cold and ss_cold at 10 C), about 42 s a run
      - code 2, 3.954 MHz
+   * - cal, RTL view, ss_cold, extracted integrator, alone on a 2.0 GHz Xeon, commit 29610c6
+     - 184 s for the bench's two runs, about 92 s a run
+     - code 2, 3.954 MHz
    * - cal, RTL view, ss_cold, schematic, before the layout
      - 26 s a run (51 s for two)
      - code 2, 3.995 MHz
@@ -443,22 +446,29 @@ the CPU time of single runs, each from ``signoff sim signoff/limner-rc.toml BENC
      - 3 min 36 s (schematic)
      - codes 6 and 6, windows 49.928 and 49.923 ns
 
-The target of 90 s for a cal run at ss_cold on one core is met. The attempts that preceded the
-RTL view (KLU, 1 ns clock edges, looser tolerances, trtol) and their figures are in this file's
-history; the kit-cell logic alone took about 230 s of each cal run.
+The target of 90 s for a cal run at ss_cold on one core is met on the machine of the earlier
+runs and missed by about 2 s on the 2.0 GHz Xeon. The attempts that preceded the RTL view (KLU,
+1 ns clock edges, looser tolerances, trtol) and their figures are in this file's history; the
+kit-cell logic alone took about 230 s of each cal run.
 
-``.ci/run`` on a clean clone of commit 3d9c593, with an empty HOME on this machine's 8 cores, ended
-with exit 0 after 18 min 44 s of wall time and 119.8 CPU minutes (7127 s user, 64 s system), with
-SIGNOFF PASS for limner-rc, limner-rc-crossed and lrc_integrator, and the noise stretch row alone
-on the pending list. Its CPU time would take about 60 minutes on 2 cores, against CI's 120. The
-model bench at five corners, its planted fault, the reset test and the flow added about 6 CPU
-minutes and 2.2 minutes of wall time to the run of commit 69fe1d6 (16 min 35 s, 113.7 CPU
+``.ci/run`` on a clean clone of commit 3d9c593, with an empty HOME on the 8 cores of the machine
+of the earlier runs, ended with exit 0 after 18 min 44 s of wall time and 119.8 CPU minutes
+(7127 s user, 64 s system), with SIGNOFF PASS for limner-rc, limner-rc-crossed and
+lrc_integrator, and the noise stretch row alone on the pending list. The model bench at five
+corners, its planted fault, the reset test and the flow added about 6 CPU minutes and 2.2 minutes of wall time to the run of commit 69fe1d6 (16 min 35 s, 113.7 CPU
 minutes). ``make datasheet`` then took 46 s of wall time and 3.4 CPU minutes on the same clone,
 most of it ``make model``. The ss_cold deck of the cal bench from the clean-clone run of commit
 fe8be5f (the same circuit), run again alone with ngspice on one core, took 46.0 s of CPU time and
 gave the same code 2 and 3.9541 MHz. Three clean clones of the same design (commits 22adba1,
 fe8be5f and 3d9c593) gave figures that differ by up to 0.07 % (pm_dm 60.417, 60.459 and
 60.406 deg at tt, f3db 4.00240, 4.00246 and 4.0024 MHz at tt).
+
+The same ``.ci/run`` on a clean clone of commit baf111c (documents changed only), alone on a
+machine with a 2.0 GHz Xeon and 8 cores, ended with exit 0 and the same three verdicts after
+36 min 40 s of wall time and 229.7 CPU minutes (13636 s user, 143 s system). CI's limits are
+30 minutes on 8 cores and 180 CPU minutes, so on that machine the run misses both, and the
+earlier figure of 119.8 CPU minutes left less than the two-to-one margin that machines of
+different speed need. signoff gave 1812 s for the spec stage of limner-rc in that run.
 
 3. Calibration over temperature
 ===============================
